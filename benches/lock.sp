@@ -1,0 +1,37 @@
+erdilb buffer alone, injection-locked from a 100 ohm source
+.param vdd=1.5 vdiv=2.5 vlogic=1.2
+.param fin=38.5e9
+* weakest VCO amplitude of the slow corners, differential peak
+.param drive=0.37
+
+* SUPPLIES AND BENCH CURRENT
+vcc vcc 0 {vdd}
+vdivider vdiv 0 {vdiv}
+vlogic vddl 0 {vlogic}
+iref vcc iref 50u
+ven en 0 {vlogic}
+vtest test 0 {vlogic}
+
+* DRIVE
+* the VCO tank seen as a 100 ohm differential source centred on VCC
+vdrivep drive_p vcc sin(0 {drive/2} {fin})
+vdriven drive_n vcc sin(0 {-drive/2} {fin})
+rdrivep drive_p inp 50
+rdriven drive_n inn 50
+
+* BUFFER, ITS LINE AND LOADS
+* the VCO half of the lines cell is left open
+xbias iref en test vbb gate_vco gate_buf gate_cross bias_det bias_div vcc 0 bias
+xbuffer inp inn outp outn vbb gate_buf gate_cross 0 buffer
+xlines open_p open_n outp outn vcc lines
+rload outp outn 100
+xdetector outp outn det detref bias_det vcc 0 detector
+xdivider outp outn div_p div_n bias_div vdiv 0 divider
+xconverter div_p div_n divout en test vddl 0 converter
+cdivout divout 0 50f
+cdet det 0 20f
+cdetref detref 0 20f
+
+.options method=gear
+.tran 0.5p 8n 0 0.5p
+.end

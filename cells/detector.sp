@@ -1,0 +1,54 @@
+.subckt detector INP INN DET DETREF IBIAS VCC VSS
+
+* BIAS MIRROR
+* 50 uA in, each leg mirrors 1:1; wide and long for low Vdsat and matching
+xmdiode IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ad=1.5p as=3p pd=10.6u ps=21.2u
+xmbias nbiaslow IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ad=1.5p as=3p pd=10.6u ps=21.2u
+
+* BASE BIAS
+* 8 kohm x 50 uA puts the bases 0.4 V below VCC and tracks the supply.
+* The diode keeps the mirror drain about one Vbe below the bias, so it matches the sinks and,
+* with IBIAS pulled low, stays well below VCC across the thin gate oxide.
+xrbias VCC nbias VSS rppd w=0.5u l=16u
+xqbias nbias nbias nbiaslow VSS npn13G2 Nx=1
+xcbias nbias VCC cap_cmim w=8u l=8u
+xrbasep nbias basep VSS rppd w=0.5u l=4.5u   ; 2.5 kohm, well above the 190 ohm of the base node, and short for little end capacitance
+xrbasen nbias basen VSS rppd w=0.5u l=4.5u
+xrbaseref nbias baseref VSS rppd w=0.5u l=4.5u   ; same drop from base current as the signal side
+
+* COUPLING
+* 16.8 fF against about 5.5 fF at the base. The bottom plate faces the base, where its
+* substrate load shows at INP only through the coupling cap.
+xccp INP basep cap_cmim w=3.3u l=3.3u
+xccn INN basen cap_cmim w=3.3u l=3.3u
+
+* PEAK FOLLOWERS
+xqp VCC basep DET VSS npn13G2 Nx=1   ; smallest device for the least base capacitance
+xqn VCC basen DET VSS npn13G2 Nx=1
+xqref VCC baseref DETREF VSS npn13G2 Nx=1
+
+* HOLD AND SINKS
+* 1 pF: 50 uA droops 1.3 mV a cycle, so the followers conduct only near the crest
+xchold DET VSS cap_cmim w=25.8u l=25.8u
+xcholdref DETREF VSS cap_cmim w=25.8u l=25.8u
+xmsink DET IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ad=1.5p as=3p pd=10.6u ps=21.2u
+xmsinkref DETREF IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ad=1.5p as=3p pd=10.6u ps=21.2u
+
+* WIRE LOADS
+xwinp INP VSS cparasitic c=0.3f
+xwinn INN VSS cparasitic c=0.3f
+xwbasep basep VSS cparasitic c=0.2f
+xwbasen basen VSS cparasitic c=0.2f
+xwbaseref baseref VSS cparasitic c=0.2f
+xwdet DET VSS cparasitic c=2f
+xwdetref DETREF VSS cparasitic c=2f
+xwbias nbias VSS cparasitic c=1f
+xwbiaslow nbiaslow VSS cparasitic c=1f
+xwibias IBIAS VSS cparasitic c=2f
+
+* MIM BOTTOM PLATES
+xbccp basep VSS cparasitic c=0.61f
+xbccn basen VSS cparasitic c=0.61f
+xbcbias VCC VSS cparasitic c=1.7f
+
+.ends detector

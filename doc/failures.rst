@@ -1,0 +1,129 @@
+Design failures
+===============
+
+Each failure met while designing the first cut, with its cause and fix. Figures come
+from single runs of the named bench at the named corner, on the schematic.
+
+Start-up slower than 5 ns
+-------------------------
+
+The first ``startup`` run at tt gave 5.45 ns from EN to 90 % of the VCO amplitude.
+Nothing moved for 1.5 ns after EN because the enable inverters on VCC were 1 um
+thick-oxide devices driving the 60 um replica switch and the leg pull-downs. We widened
+the first inverter's NMOS to 8 um and the second's PMOS to 8 um, and the same run gave
+2.33 ns.
+
+Tail currents 33 % low at ss_hot
+--------------------------------
+
+With the tails held at 0.3 V, the VCO tail gave 3.4 mA at ss_hot against 5.6 mA at tt.
+The switch in series with the x8 reference sink was a 8 um thick-oxide NMOS, and at ss
+and 125 C it dropped enough to push the sink into triode, so every leg lost current. A
+24 um switch brought ss_hot to 4.6 mA.
+
+Tails in triode at the planned tail-node voltage
+------------------------------------------------
+
+The tails were sized from a 10 um diode at 0.3 um length and ran in partial triode at
+0.25 to 0.35 V, so the tail current followed VBB - Vbe and spread by about 25 % over the
+corners. The diodes are now 20 um, the tails are 14.5, 29 and 11.5 times wider to make
+up for the diode's higher Vds, and the VBB replica's lower resistor was raised so that
+the tail nodes sit near 0.42 V. The spread of the tail currents fell to about 10 % and
+the least output power in band at ss_hot rose from about 1 dBm to about 3 dBm.
+
+Band plan too narrow for the corners
+------------------------------------
+
+The first bank and varactor covered 36.1 to 40.8 GHz at tt. The ``sweep`` at ss_hot
+moved band 1 down by 4.8 % and at ff_cold up by 4.5 %, so ss_hot could not reach
+39.0 GHz. The varactors grew by 20 % and the bank capacitors by 15 %, and the fixed tank
+capacitor shrank to re-centre the range, which now runs from 36.0 to 41.4 GHz at tt.
+
+First tuning stair inside start-up
+----------------------------------
+
+The first ``sweep`` measured its first stair from 6 to 8 ns, while the VCO and its
+self-heating were still settling, and read 11.9 degrees of phase drift between the VCO
+and the buffer. The first stair now ends at 11 ns, and the drift there is under 1 degree.
+
+VCO swing lifting Vce past 1.6 V at ff_cold
+-------------------------------------------
+
+With a 5 mA VCO tail, the ``sweep`` at ff_cold in the highest band gave 1.29 V of
+differential VCO amplitude and 1.612 V collector-emitter on the VCO pair. The tail is now
+12 times its leg (4.3 mA at tt), and the same run gave 1.18 V of amplitude and 1.540 V.
+
+Vce past 1.6 V in power-down
+----------------------------
+
+The first ``chain`` run at tt read 1.603 V on the buffer pair. A short start-up run with
+EN falling at 7 ns showed why: the leg pull-downs were 1 um devices, so the tails kept
+running for 2 ns while VBB and the tail nodes sank, and the still ringing tanks lifted
+the collectors against a falling emitter. The pull-downs are now 8 um, EN's first
+inverter pulls up with 16 um, and the VBB switch has its own inverter that turns it off
+late. The oscillation now stops within 0.5 ns of EN falling, before VBB moves, and the
+highest Vce of that run is the running value of 1.517 V.
+
+Detector input capacitance over 5 fF
+------------------------------------
+
+The first detector had 5.6 fF at each input. The coupling MIM had its bottom plate on the
+input and the 5 kohm base resistors added their end capacitance. The bottom plate now
+faces the base, the base resistors are 2.5 kohm and the coupling is 16.8 fF, which gives
+4.79 fF at tt (small-signal .ac at 38.5 GHz) with 0.73 of the swing at the base. The wcs
+corners give 5.26 fF.
+
+Detector base bias 60 mV off
+----------------------------
+
+The detector's bias leg ran at 1.0 V of drain against 0.4 V on its diode, and channel
+length modulation gave it 59 uA instead of 50 uA, which put the bases 0.46 V below VCC.
+A diode-connected npn13G2 between the bias resistor and the leg now holds the leg's drain
+near the diode's. The same diode keeps the leg's thin-oxide drain at most 1.11 V from its
+grounded gate in power-down, where it used to float to VCC.
+
+Detector measure failing silently
+---------------------------------
+
+An ``avg`` measure of ``v(det,detref)`` is refused inside a control block. The bench
+presets each step's value to 1e30 and writes a ``failed`` row when it is still there, so
+the post script stopped on it instead of reading an old value. The bench now averages a
+vector made with ``let``.
+
+Divider input capacitance and clock gain
+----------------------------------------
+
+The input followers' 3 mA thick-oxide sinks hung straight on the first clock lines, and
+their drain junctions, about 100 fF, loaded the followers at 40 GHz. The input showed
+11.4 fF and only 0.42 of the swing reached the first clock pair. Each follower sink now
+sits behind an rppd that drops 0.6 V, which hides that capacitance. The input fell to
+8.7 fF a side and the gain rose to 0.65.
+
+Converter duty cycle
+--------------------
+
+The converter's tail sink had 0.10 V of headroom and sat in triode, so the pair never
+fully steered and the output duty cycle was 0.46. The gate bias is tapped 0.26 V above
+the reference diode, the pair is 6/0.3 um and the tail is four diode copies, which gave
+a duty cycle of 0.507.
+
+Divider Vce at a fast supply ramp
+---------------------------------
+
+With VDIV ramped in 0.2 ns, the follower emitters lagged their collectors by about 1.6 V
+at the end of the ramp. The divider's bench ramps its supplies over 2 ns. The whole-circuit
+benches start with every supply up at the operating point, so they do not meet this case.
+
+Counter keywords and unknown states
+-----------------------------------
+
+- ``ref`` and ``release`` are SystemVerilog keywords, so the reference port is ``ref_clk``.
+- An adc_bridge passes an unknown level during an edge, and Icarus counts 0-x-1 as two
+  rising edges, which opened and closed the gate 5 ps apart. Each input of the d_cosim
+  wrapper is now a Schmitt trigger made of two bridges and an SR latch.
+- With EN high from the start of a run, Icarus never sees the reset edge and every flop
+  stays unknown. The wrapper holds the counter's EN low for the first 110 ps.
+- A first START scheme cleared its request with an acknowledge that lasted one REF period,
+  and with PERIODS at 0 that period was the one right after a count, so a START there was
+  lost and the old result stood. START now toggles a two-phase request that the REF side
+  answers, and no START edge is lost.

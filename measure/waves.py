@@ -1,0 +1,137 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# TABLES
+
+def read_table(path):
+    """Columns of a `wrdata` file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    names = [name.lower() for name in lines[0]]
+    try:
+        rows = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the {len(names)} named columns")
+    if not np.all(np.isfinite(rows)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(rows[:, 0]) < 0):
+        raise MeasureError(f"{path}: the first column does not rise")
+    return {name: rows[:, column] for column, name in enumerate(names)}
+
+
+def window(time, *signals, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 8:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds {keep.sum()} samples")
+    return (time[keep], *(signal[keep] for signal in signals))
+
+
+# CROSSINGS
+
+def crossings(time, signal, level=0.0, rising=True):
+    """Interpolated times at which signal passes level, upward or downward."""
+    above = signal > level
+    edges = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - signal[edges]) / (signal[edges + 1] - signal[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def frequency(time, signal, start, stop, level=None):
+    """Mean frequency from the rising crossings of the window's mid level."""
+    time, signal = window(time, signal, start=start, stop=stop)
+    if level is None:
+        level = 0.5 * (signal.max() + signal.min())
+    edges = crossings(time, signal, level)
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} rising crossings from {start:.4g} to {stop:.4g} s, too few for a frequency")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def amplitude(time, signal, start, stop):
+    """Half the peak-to-peak value in the window."""
+    time, signal = window(time, signal, start=start, stop=stop)
+    return 0.5 * (signal.max() - signal.min())
+
+
+def power_dbm(peak_volts, ohms=100.0):
+    """Power of a sine of this differential peak in a resistor, in dBm."""
+    if peak_volts <= 0:
+        return -math.inf
+    return 10 * math.log10(peak_volts ** 2 / (2 * ohms) / 1e-3)
+
+
+# LOCK
+
+def phase_drift(time, drive, output, start, stop):
+    """Peak-to-peak drift in degrees of output's phase against drive over the window.
+
+    A signal that follows its drive keeps a fixed phase. One that runs at its own
+    frequency slips, and the drift grows with the beat.
+    """
+    time, drive, output = window(time, drive, output, start=start, stop=stop)
+    drive_edges = crossings(time, drive - drive.mean())
+    output_edges = crossings(time, output - output.mean())
+    if len(drive_edges) < 4 or len(output_edges) < 4:
+        raise MeasureError("too few cycles in the window to compare phases")
+    period = np.diff(drive_edges)
+    phases = []
+    for edge, length in zip(drive_edges[:-1], period):
+        later = output_edges[output_edges >= edge]
+        if len(later) == 0:
+            break
+        phases.append((later[0] - edge) / length)
+    if len(phases) < 3:
+        raise MeasureError("too few output edges after the drive edges")
+    turns = np.unwrap(2 * np.pi * np.array(phases)) / (2 * np.pi)
+    return 360.0 * (turns.max() - turns.min())
+
+
+# SETTLING
+
+def envelope(time, signal):
+    """Times and heights of each half cycle's peak of |signal - final mean|."""
+    centre = signal[len(signal) // 2:].mean()
+    deviation = signal - centre
+    sign = np.sign(deviation)
+    turns = np.flatnonzero(sign[:-1] != sign[1:])
+    peaks_time, peaks = [], []
+    for first, last in zip(turns[:-1], turns[1:]):
+        part = np.abs(deviation[first:last + 1])
+        index = first + int(np.argmax(part))
+        peaks_time.append(time[index])
+        peaks.append(part.max())
+    return np.array(peaks_time), np.array(peaks)
+
+
+def rise_time(time, signal, start, final_from, fraction=0.9):
+    """Time from start until the envelope first reaches fraction of its final height.
+
+    The final height is the mean envelope after final_from.
+    """
+    peaks_time, peaks = envelope(time, signal)
+    final = peaks[peaks_time >= final_from]
+    if len(final) < 4:
+        raise MeasureError("too few cycles after final_from to set the final amplitude")
+    target = fraction * final.mean()
+    reached = np.flatnonzero((peaks >= target) & (peaks_time >= start))
+    if len(reached) == 0:
+        raise MeasureError("the envelope never reaches its target")
+    index = reached[0]
+    if index == 0:
+        return peaks_time[0] - start
+    before, after = peaks[index - 1], peaks[index]
+    share = (target - before) / (after - before) if after != before else 1.0
+    return peaks_time[index - 1] + share * (peaks_time[index] - peaks_time[index - 1]) - start

@@ -1,0 +1,176 @@
+import numpy as np
+import pytest
+
+from measure import detector
+from measure.detector import DetectorTableError, drop_mv, falling_steps, read_steps
+
+POWER = np.arange(-12.0, 5.0)
+
+
+def ramp(power):
+    # 0.1 V at 0 dBm, rising 1 dB per dB
+    return 0.1 * 10 ** (power / 20)
+
+
+RAMP_DROP_MV = 100 * (1 - 10 ** (-6 / 20))  # 49.881 mV
+
+
+def write_table(folder, power, value, header="# power_dbm det_minus_detref_v\n"):
+    path = folder / detector.STEPS_FILE
+    rows = "".join(f"{p:g} {v:.9g}\n" for p, v in zip(power, value))
+    path.write_text(header + rows)
+    return path
+
+
+# KNOWN ANSWERS
+
+def test_ramp_rises_everywhere():
+    assert falling_steps(POWER, ramp(POWER)) == 0
+
+
+def test_ramp_drop_is_exact():
+    assert drop_mv(POWER, ramp(POWER)) == pytest.approx(RAMP_DROP_MV, rel=1e-9)
+
+
+def test_drop_catches_factor_of_two():
+    assert drop_mv(POWER, 2 * ramp(POWER)) == pytest.approx(2 * RAMP_DROP_MV, rel=1e-9)
+
+
+def test_falling_output_gives_negative_drop():
+    value = -ramp(POWER)
+    assert drop_mv(POWER, value) == pytest.approx(-RAMP_DROP_MV, rel=1e-9)
+    assert falling_steps(POWER, value) == 16
+
+
+def test_one_dip_counts_once():
+    value = ramp(POWER)
+    value[5] = value[4] - 1e-3
+    assert falling_steps(POWER, value) == 1
+
+
+def test_flat_step_counts_as_failing():
+    value = ramp(POWER)
+    value[9] = value[8]
+    assert falling_steps(POWER, value) == 1
+
+
+def test_dip_at_the_top_counts():
+    value = ramp(POWER)
+    value[-1] = value[-2] - 1e-6
+    assert falling_steps(POWER, value) == 1
+
+
+# ROW ORDER
+
+@pytest.mark.parametrize("order", ["ascending", "descending", "shuffled"])
+def test_row_order_does_not_matter(order):
+    value = ramp(POWER)
+    value[5] = value[4] - 1e-3
+    index = np.arange(POWER.size)
+    if order == "descending":
+        index = index[::-1]
+    elif order == "shuffled":
+        index = np.random.default_rng(3).permutation(index)
+    assert falling_steps(POWER[index], value[index]) == 1
+    assert drop_mv(POWER[index], value[index]) == pytest.approx(
+        1e3 * (value[12] - value[6]), rel=1e-9
+    )
+
+
+# BAD TABLES
+
+def test_non_uniform_steps_fail():
+    power = np.delete(POWER, 7)
+    with pytest.raises(DetectorTableError):
+        falling_steps(power, ramp(power))
+
+
+def test_duplicate_level_fails():
+    power = POWER.copy()
+    power[3] = power[2]
+    with pytest.raises(DetectorTableError):
+        falling_steps(power, ramp(power))
+
+
+def test_missing_drop_levels_fail():
+    power = POWER + 0.5
+    with pytest.raises(DetectorTableError):
+        drop_mv(power, ramp(power))
+
+
+def test_mismatched_lengths_fail():
+    with pytest.raises(DetectorTableError):
+        falling_steps(POWER, ramp(POWER)[:-1])
+
+
+def test_read_steps_round_trip(tmp_path):
+    path = write_table(tmp_path, POWER[::-1], ramp(POWER[::-1]))
+    power, value = read_steps(path)
+    assert np.array_equal(power, POWER[::-1])
+    assert np.allclose(value, ramp(POWER[::-1]), rtol=1e-8)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(DetectorTableError):
+        read_steps(tmp_path / detector.STEPS_FILE)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        "# header only\n",
+        "-12 0.03\n-11 failed\n",
+        "-12 0.03 0.04\n",
+        "-12\n",
+        "-12 nan\n",
+    ],
+)
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / detector.STEPS_FILE
+    path.write_text(text)
+    with pytest.raises(DetectorTableError):
+        read_steps(path)
+
+
+# COMMAND LINE
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    write_table(tmp_path, POWER, ramp(POWER))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    detector.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "falling_steps = 0"
+    name, number = lines[1].split(" = ")
+    assert name == "drop_0_to_m6_mv"
+    assert float(number) == pytest.approx(RAMP_DROP_MV, abs=1e-3)
+
+
+@pytest.mark.parametrize(
+    "power",
+    [
+        POWER[:-1],          # short of +4 dBm
+        POWER[1:],           # short of -12 dBm
+        np.arange(-12.0, 9.0, 2.0),
+    ],
+)
+def test_main_rejects_wrong_span(tmp_path, monkeypatch, power):
+    write_table(tmp_path, power, ramp(power))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        detector.main()
+    assert stop.value.code != 0
+
+
+def test_main_fails_without_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        detector.main()
+    assert stop.value.code != 0
+
+
+def test_main_fails_without_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        detector.main()
+    assert stop.value.code != 0

@@ -1,0 +1,83 @@
+import math
+
+import numpy as np
+import pytest
+
+from measure import waves
+
+
+def sine(frequency, amplitude=1.0, phase=0.0, stop=2e-9, step=0.25e-12):
+    time = np.arange(0, stop, step)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+def test_frequency_known_sine():
+    time, signal = sine(38.5e9)
+    assert waves.frequency(time, signal, 0.1e-9, 1.9e-9) == pytest.approx(38.5e9, rel=1e-4)
+
+
+def test_frequency_not_halved_or_doubled():
+    time, signal = sine(19.25e9)
+    assert waves.frequency(time, signal, 0.1e-9, 1.9e-9) == pytest.approx(19.25e9, rel=1e-4)
+
+
+def test_frequency_needs_cycles():
+    time = np.linspace(0, 1e-9, 400)
+    with pytest.raises(waves.MeasureError):
+        waves.frequency(time, np.zeros_like(time), 0, 1e-9)
+
+
+def test_crossings_rising_and_falling():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([-1.0, 1.0, 1.0, -1.0])
+    assert waves.crossings(time, signal) == pytest.approx([0.5])
+    assert waves.crossings(time, signal, rising=False) == pytest.approx([2.5])
+
+
+def test_amplitude_and_power():
+    time, signal = sine(38.5e9, amplitude=0.4472)
+    amplitude = waves.amplitude(time, signal, 0.1e-9, 1.9e-9)
+    assert amplitude == pytest.approx(0.4472, rel=2e-3)
+    assert waves.power_dbm(amplitude) == pytest.approx(0.0, abs=0.02)
+    assert waves.power_dbm(2 * amplitude) == pytest.approx(6.02, abs=0.03)
+
+
+def test_phase_drift_locked_and_slipping():
+    time, drive = sine(38.5e9)
+    _, locked = sine(38.5e9, phase=1.0)
+    _, beating = sine(38.5e9 + 200e6, phase=1.0)
+    assert waves.phase_drift(time, drive, locked, 0.1e-9, 1.9e-9) < 0.5
+    # 200 MHz of beat turns 0.36 cycle in 1.8 ns
+    assert waves.phase_drift(time, drive, beating, 0.1e-9, 1.9e-9) == pytest.approx(0.36 * 360, rel=0.05)
+    assert waves.phase_drift(time, beating, drive, 0.1e-9, 1.9e-9) == pytest.approx(0.36 * 360, rel=0.05)
+
+
+def test_rise_time_of_known_envelope():
+    time = np.arange(0, 10e-9, 0.25e-12)
+    envelope = 1 - np.exp(-np.clip(time - 1e-9, 0, None) / 1e-9)
+    signal = envelope * np.sin(2 * np.pi * 38.5e9 * time)
+    # 90 % of 1 - exp(-t/tau) is reached after tau ln 10
+    expected = 1e-9 * math.log(10)
+    assert waves.rise_time(time, signal, 1e-9, 8e-9) == pytest.approx(expected, rel=0.03)
+
+
+def test_read_table(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" time v(a)\n 0 1\n 1e-12 2\n 2e-12 3\n")
+    table = waves.read_table(path)
+    assert list(table) == ["time", "v(a)"]
+    assert table["v(a)"].tolist() == [1, 2, 3]
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n 0 1\n", " time v(a)\n 0 1\n 1 x\n 2 3\n", " time v(a)\n 0 1 2\n 1 2 3\n 2 3 4\n",
+                                  " time v(a)\n 2 1\n 1 2\n 0 3\n", " time v(a)\n 0 1\n 1 nan\n 2 3\n"])
+def test_read_table_garbled(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(waves.MeasureError):
+        waves.read_table(path)
+
+
+def test_read_table_missing(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        waves.read_table(tmp_path / "absent.txt")
