@@ -31,8 +31,11 @@ none does yet. "Pending" means the covering part is on the pending list in
      - serious
      - The last divider stage is AC-coupled through cap_cmim into an lv pair on VDDL,
        biased at about 0.6 V and held at VSS when off.
-     - ``chain`` row ``count_error`` at every corner; ``benches/converter_supply.sp``
-       (VDIV up, VDDL at 0 V), run outside CI, prints ``lv_gate_max_v``.
+     - ``chain`` row ``count_error`` at every corner. ``benches/converter_supply.sp``
+       (tt models, VDIV ramped to 2.625 V in 1 ns, VDDL, EN and TEST at 0 V, divider
+       toggling) was run once outside CI and printed ``lv_gate_max_v`` = 0.897 V. That
+       is below the 1.2 V rating of the thin oxide but above the plan's VDDL + 0.1 V,
+       which is 0.1 V with VDDL at 0 V, so the case stays open on the pending list.
    * - 3
      - A 35 ns whole-circuit run ended before the count was final and before DONE.
      - serious

@@ -127,3 +127,21 @@ Counter keywords and unknown states
   and with PERIODS at 0 that period was the one right after a count, so a START there was
   lost and the old result stood. START now toggles a two-phase request that the REF side
   answers, and no START edge is lost.
+
+Divider dividing by 34 in the whole circuit
+-------------------------------------------
+
+The first ``chain`` run at tt showed DIVOUT starting at 21.7 ns and running at 1.14 GHz
+instead of 303 MHz, with a count of 18 where 7.6 was expected. The divider's own bench
+had fed its bias pin from a stand-in source. The bias block's divider leg had a
+thick-oxide PMOS switch in series, and with its gate at VSS that switch needed about 1 V
+at its source, which left the leg almost no drain voltage at 1.425 V. The leg gave 0.13
+to 0.25 mA instead of 0.4 mA, and at half current the divider neither divided by 128 nor
+settled its several-pF sink line in time.
+
+- The bias block now switches the test legs at their gates, through a thin-oxide pass
+  gate from the turnaround line, with thick-oxide pull-ups for the off state.
+- The divider's pin is a thin-oxide diode near 0.5 V, copied through a cascode into a
+  PMOS mirror on VDIV that charges the sink line with 2.8 times the pin current.
+- The divider's bench now runs from the real bias block. It divides by 128 from 6 to
+  11.6 ns after EN, over 36 to 41.5 GHz and 0.2 to 0.6 V a side, at every corner.

@@ -1,5 +1,4 @@
 import math
-import sys
 from pathlib import Path
 
 from . import netlist, spice, sweep, waves
@@ -75,8 +74,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (waves.MeasureError, netlist.NetlistError) as error:
-        print(f"chain: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.command("chain", main)

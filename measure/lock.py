@@ -1,4 +1,3 @@
-import sys
 from pathlib import Path
 
 from . import spice, waves
@@ -56,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waves.MeasureError as error:
-        print(f"lock: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.command("lock", main)

@@ -1,8 +1,10 @@
 import re
 from pathlib import Path
 
+from .waves import MeasureError
 
-class NetlistError(RuntimeError):
+
+class NetlistError(MeasureError):
     pass
 
 

@@ -1,6 +1,5 @@
 import math
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -68,8 +67,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waves.MeasureError as error:
-        print(f"phase_noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.command("phase_noise", main)

@@ -1,5 +1,4 @@
 import os
-import sys
 from pathlib import Path
 
 from . import waves
@@ -23,8 +22,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except waves.MeasureError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.command("startup", main)

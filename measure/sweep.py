@@ -1,7 +1,7 @@
 import argparse
 import csv
 import math
-import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import netlist, spice, tuning, waves
@@ -66,20 +66,28 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Tuning sweep over every band code in both test states")
     parser.add_argument("--bands", default="0,1,2,3")
     parser.add_argument("--tests", default="1,0")
+    parser.add_argument("--jobs", type=int, default=2)
     options = parser.parse_args(argv)
     header, cells, folder = spice.environment()
     vce = hbt_vce(BENCH, cells)
 
+    def simulate(case):
+        test, band = case
+        control = ["run", f"wrdata {table_name(band, test)} " + " ".join(f"v({node})" for node in PROBES), *vce_control(vce)]
+        deck = spice.compose(BENCH, header, cells, {"band0": band & 1, "band1": band >> 1, "test": test},
+                             [f"v({node})" for node in PROBES] + vce_saves(vce), control)
+        return spice.run(deck, folder, f"sweep_band{band}_test{test}")
+
+    cases = [(test, band) for test in map(int, options.tests.split(",")) for band in map(int, options.bands.split(","))]
+    # two single-threaded runs at a time, so that one corner's sweep is not the whole run's critical path
+    with ThreadPoolExecutor(options.jobs) as pool:
+        logs = list(pool.map(simulate, cases))
+
     points, worst = [], (-math.inf, "")
-    for test in map(int, options.tests.split(",")):
-        for band in map(int, options.bands.split(",")):
-            control = ["run", f"wrdata {table_name(band, test)} " + " ".join(f"v({node})" for node in PROBES), *vce_control(vce)]
-            deck = spice.compose(BENCH, header, cells, {"band0": band & 1, "band1": band >> 1, "test": test},
-                                 [f"v({node})" for node in PROBES] + vce_saves(vce), control)
-            log = spice.run(deck, folder, f"sweep_band{band}_test{test}")
-            worst = max(worst, worst_vce(log, vce))
-            for row in stairs(waves.read_table(folder / table_name(band, test))):
-                points.append({"band": band, "test": test} | row)
+    for (test, band), log in zip(cases, logs):
+        worst = max(worst, worst_vce(log, vce))
+        for row in stairs(waves.read_table(folder / table_name(band, test))):
+            points.append({"band": band, "test": test} | row)
 
     with open(folder / "sweep_points.csv", "w", newline="") as stream:
         writer = csv.DictWriter(stream, fieldnames=list(points[0]))
@@ -108,8 +116,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (waves.MeasureError, netlist.NetlistError) as error:
-        print(f"sweep: {error}", file=sys.stderr)
-        sys.exit(1)
+    waves.command("sweep", main)

@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +7,15 @@ import numpy as np
 
 class MeasureError(RuntimeError):
     pass
+
+
+def command(name, main):
+    """Run a bench script's main; a measurement error ends it with its message and exit code 1."""
+    try:
+        sys.exit(main() or 0)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 # TABLES

@@ -52,7 +52,52 @@ FLAG and DONE as outputs, at VDDL levels.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is the worst over the four corners (tt, ss_hot, ss_cold, ff_cold),
+simulated on the schematic with estimated wire loads by `signoff run` of
+`signoff/erdilb.toml` (report in `build/signoff/erdilb/report.json`), as CI runs it on
+the commit that adds this table. Rows marked "extracted" in the
+specification are still judged on the schematic, because the core is not drawn yet
+(see `signoff/pending`). Nothing here comes from the model, which is not written yet.
+
+| row | limit | worst figure | at | source |
+|---|---|---|---|---|
+| tuning, low edge of the coverage | at most 38.0 GHz | 37.69 GHz | ff_cold | schematic |
+| tuning, high edge of the coverage | at least 39.0 GHz | 39.28 GHz | ss_hot | schematic |
+| output power over 38.0 to 39.0 GHz | at least 0 dBm | 3.21 dBm | ss_hot | schematic |
+| buffer follows the VCO at every tuning point | 1 | 1 (drift at most 2.2 degrees) | every corner | schematic |
+| lock range below and above 38.5 GHz, buffer alone | at least 1000 MHz | 2000 MHz (the search's reach) | every corner and 8 samples at tt | schematic |
+| enable to 90 % of the VCO amplitude | at most 5 ns | 3.65 ns | ss_hot | schematic |
+| whole circuit, output frequency at band code 1 and 0.3 V | 38.0 to 39.0 GHz | 38.57 GHz | tt | schematic |
+| whole circuit, buffer locked | 1 | 1 | every corner | schematic |
+| whole circuit, count against the simulated frequency | at most 1 count | 0.53 counts | tt | schematic |
+| total power with the test mode on | at most 130 mW | 95.1 mW | tt | schematic |
+| highest HBT Vce over the sweep | at most 1.6 V | 1.596 V | ff_cold | schematic |
+| highest HBT Vce in the whole circuit, enable to power-down | at most 1.6 V | 1.554 V | ff_cold | schematic |
+| detector, falling 1 dB steps from -12 to +4 dBm | 0 | 0 | every corner | schematic |
+| detector, fall from 0 to -6 dBm | at least 60 mV | 64.6 mV | ss_hot | schematic |
+| detector over 8 mismatch samples | 0 steps, at least 60 mV | 0 steps, 68.7 mV | tt | schematic |
+| test logic bench and reset | 0 failures, 0 unknowns | 0, 0 | Icarus | RTL |
+| phase noise at 1 MHz, Leeson estimate from .noise (stretch) | at most -90 dBc/Hz | -96.1 dBc/Hz | ss_hot | schematic |
+
+The project's own rows hold the output power in each TEST state (3.21 dBm with TEST low
+and 3.34 dBm with TEST high, both at ss_hot) and the lock bench's drive against the
+sweep's weakest VCO amplitude (373 mV at ss_hot against 370 mV typed into the bench).
+
+Notes on these figures:
+
+- The buffer does not oscillate on its own at any corner, so it follows its drive over
+  the whole lock search of +/- 2 GHz. The lock rows print the search's reach, not an edge.
+- The highest Vce over the sweep is 4 mV under its limit, on the buffer pair at ff_cold
+  in band code 2 with TEST low. It is the closest margin of the design.
+- The logic's own current is not in the power figure, because the counter runs as RTL in
+  d_cosim and draws nothing. Its budget is about 1 mA at 1.2 V.
+- The model rows, the logic's flow and the flag rows at 256 periods are not built yet and
+  stand on the pending list.
+
+The first whole `signoff run`, with each corner's sweep running its eight transients one
+after another, took 46 minutes on 8 cores and 269 CPU-minutes in all. The sweep now runs
+two at a time, and `.ci/run` prints the wall time of each CI run. The longest single
+simulation is the whole circuit at ff_cold, about 12 minutes of one core.
 
 ## Running
 
