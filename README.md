@@ -37,14 +37,14 @@ block with the pins below.
 
 | pin | direction | level | function |
 |---|---|---|---|
-| OUTP, OUTN | out | VCC +/- 0.5 V | LO output, 100 ohm differential |
+| OUTP, OUTN | out | VCC +/- 0.55 V | LO output, 100 ohm differential |
 | VTUNE | in | 0 to 1.2 V | fine tuning, frequency rises with VTUNE |
 | BAND0, BAND1 | in | VDDL CMOS | band bank, code 0 is the highest band |
 | EN | in | VDDL CMOS | low is power-down |
 | TEST | in | VDDL CMOS | divider, converter and detector on |
 | IREF | in | 50 uA | bias current, sourced into the pin |
 | DIVOUT | out | VDDL CMOS | VCO frequency / 128, also the counter clock |
-| DET, DETREF | out | about 0.6 V | detector output and its reference |
+| DET, DETREF | out | DC below VCC | detector output and its reference, DET - DETREF rises with the output |
 | VCC, VDIV, VDDL, VSS | supply | 1.5, 2.5, 1.2, 0 V | each within 5 % |
 
 The counter (`rtl/counter.sv`) adds REF, PERIODS and START as inputs and COUNT[13:0],
