@@ -14,7 +14,7 @@ xq2 OUTP base_n tail VSS npn13G2 Nx=8
 xmt tail GBUF VSS VSS sg13_lv_nmos w=580u l=0.3u ng=116 ad=157p as=157p pd=696u ps=696u
 
 * NEGATIVE-RESISTANCE PAIR
-* Nx 4 at 4 mA: loop gain under one at typical with the 100 ohm load
+* Nx 4 at about 4 mA: loop gain under one at every corner with the 100 ohm load
 xq3 OUTP cross_n cross_tail VSS npn13G2 Nx=4
 xq4 OUTN cross_p cross_tail VSS npn13G2 Nx=4
 xcx1 OUTP cross_p cap_cmim w=6u l=6u

@@ -1,12 +1,12 @@
 .subckt vco TP TN VTUNE BAND0 BAND1 VBB GTAIL VSS
 * CROSS-COUPLED PAIR
-* Nx 4: 5 mA peak per side stays under the knee (ikf 9 mA)
+* Nx 4: the 4.3 mA tail stays well under the knee (ikf 9 mA)
 xq1 TP base_p tail VSS npn13G2 Nx=4
 xq2 TN base_n tail VSS npn13G2 Nx=4
 * 96 fF couplings: about 70 % of the swing reaches the bases
 xcc1 TP base_n cap_cmim w=8u l=8u
 xcc2 TN base_p cap_cmim w=8u l=8u
-* 2.4 kohm feeds: far above the base input at 38.5 GHz
+* 2 kohm feeds: far above the base input at 38.5 GHz
 xrb1 base_p VBB VSS rppd w=0.5u l=4u
 xrb2 base_n VBB VSS rppd w=0.5u l=4u
 

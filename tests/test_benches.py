@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import chain, lock, phase_noise, startup, waves
+from measure import chain, lock, phase_noise, startup, sweep, waves
 
 
 # LOCK SEARCH
@@ -102,3 +102,82 @@ def test_leeson_known_value():
 def test_leeson_rejects_nonsense():
     with pytest.raises(waves.MeasureError):
         phase_noise.leeson_dbc(38.5e9, 0.0, 250.0, 10.0, 1e-17, 300.0)
+
+
+# SWEEP
+
+def test_worst_vce_in_both_orders():
+    vce = {"xdut.xq1": "v(a)-v(b)", "xdut.xq2": "v(c)-v(d)"}
+    assert sweep.worst_vce("vce_0 = 1.52\nvce_1 = 1.58\n", vce) == (1.58, "xdut.xq2")
+    assert sweep.worst_vce("vce_0 = 1.58\nvce_1 = 1.52\n", vce) == (1.58, "xdut.xq1")
+
+
+def test_worst_vce_needs_every_device():
+    with pytest.raises(waves.MeasureError):
+        sweep.worst_vce("vce_0 = 1.52\n", {"xdut.xq1": "v(a)-v(b)", "xdut.xq2": "v(c)-v(d)"})
+
+
+def test_vce_saves_each_node_once():
+    vce = {"x1": "v(a)-v(b)", "x2": "v(a)-v(c)"}
+    assert sweep.vce_saves(vce) == ["v(a)", "v(b)", "v(c)"]
+    assert sweep.vce_control(vce) == ["let vce_0 = vecmax(v(a)-v(b))", "print vce_0", "let vce_1 = vecmax(v(a)-v(c))", "print vce_1"]
+
+
+def stair_table(frequencies, amplitude=0.5, output=0.4472, slip=0.0):
+    """VCO and buffer sines whose frequency steps at each stair's end; slip adds a beat to the output."""
+    time = np.arange(0, sweep.FIRST + 6 * sweep.STAIR, 0.25e-12)
+    ends = sweep.FIRST + sweep.STAIR * np.arange(7)
+    frequency = np.array(frequencies)[np.minimum(np.searchsorted(ends, time), 6)]
+    phase = 2 * np.pi * np.cumsum(frequency) * 0.25e-12
+    tune = 0.2 * np.minimum(np.searchsorted(ends, time), 6)
+    vco = amplitude * np.sin(phase)
+    out = output * np.sin(phase + 1.0 + 2 * np.pi * slip * time)
+    return {"time": time, "v(xdut.tank_p)": vco / 2, "v(xdut.tank_n)": -vco / 2, "v(outp)": out / 2, "v(outn)": -out / 2, "v(vtune)": tune}
+
+
+def test_stairs_known_answers():
+    frequencies = [38.0e9 + 0.25e9 * step for step in range(7)]
+    rows = sweep.stairs(stair_table(frequencies))
+    assert [row["f_ghz"] for row in rows] == pytest.approx([f / 1e9 for f in frequencies], rel=2e-4)
+    assert [row["vtune"] for row in rows] == pytest.approx([0.2 * step for step in range(7)], abs=0.01)
+    assert all(row["vco_amp_mv"] == pytest.approx(500, rel=0.01) for row in rows)
+    assert all(row["pout_dbm"] == pytest.approx(0.0, abs=0.05) for row in rows)
+    assert all(row["drift_deg"] < 1 for row in rows)
+
+
+def test_stairs_see_a_beating_output():
+    rows = sweep.stairs(stair_table([38.5e9] * 7, slip=100e6))
+    # 100 MHz of beat over a 2 ns window slips 0.2 cycle
+    assert all(row["drift_deg"] == pytest.approx(72, rel=0.1) for row in rows)
+
+
+def chain_table(count, done=True, carrier=38.5e9):
+    step = 0.5e-12
+    time = np.arange(0, 54e-9, step)
+    table = counter_table(count, done)
+    table = {name: np.interp(time, table["time"], values) for name, values in table.items() if name != "time"} | {"time": time}
+    table["v(done)"] = np.where(time > 40e-9, 1.2 if done else 0.0, 0.0)
+    vco = 0.8 * np.sin(2 * np.pi * carrier * time)
+    table |= {"v(xdut.tank_p)": vco / 2, "v(xdut.tank_n)": -vco / 2, "v(outp)": 0.4 * np.sin(2 * np.pi * carrier * time + 1),
+              "v(outn)": -0.4 * np.sin(2 * np.pi * carrier * time + 1)}
+    table["v(divout)"] = np.where(np.sin(2 * np.pi * carrier / 128 * time) > 0, 1.2, 0.0)
+    table["v(ref)"] = np.where(((time - 12e-9) % 25e-9 < 12.5e-9) & (time > 12e-9), 1.2, 0.0)
+    table["v(vddl)"] = np.full_like(time, 1.2)
+    for source, node in chain.SUPPLIES.items():
+        table[f"v({node})"] = np.full_like(time, 1.2 if node == "vddl" else 1.5)
+        table[f"i({source})"] = np.full_like(time, -0.01)
+    return table
+
+
+def test_chain_figures_known_answers():
+    found = chain.figures(chain_table(8))
+    assert found["fout_ghz"] == pytest.approx(38.5, rel=1e-4)
+    assert found["fdiv_mhz"] == pytest.approx(38.5e3 / 128, rel=1e-3)
+    # 300.8 MHz over one 25 ns period of REF is 7.52 counts
+    assert found["count_expected"] == pytest.approx(7.52, abs=0.01)
+    assert found["count_error"] == pytest.approx(0.48, abs=0.01)
+    assert found["locked"] == 1 and found["done"] == 1
+
+
+def test_chain_without_done_has_no_count_error():
+    assert math.isnan(chain.figures(chain_table(8, done=False))["count_error"])

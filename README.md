@@ -96,7 +96,8 @@ Notes on these figures:
 
 The first whole `signoff run`, with each corner's sweep running its eight transients one
 after another, took 46 minutes on 8 cores and 269 CPU-minutes in all. The sweep now runs
-two at a time, and `.ci/run` prints the wall time of each CI run. The longest single
+two at a time, and the run of `.ci/run` on a fresh clone took 2216 s on 8 cores, ending
+SIGNOFF OPEN with the same figures. The longest single
 simulation is the whole circuit at ff_cold, about 12 minutes of one core.
 
 ## Running
