@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from . import netlist, spice, sweep, waves
+from . import spice, sweep, waves
 
 BENCH = Path("benches/chain.sp")
 COMPILED = Path("build/rtl/counter.vvp")
