@@ -71,11 +71,13 @@ def main(argv=None):
     header, cells, folder = spice.environment()
     vce = hbt_vce(BENCH, cells)
 
+    probes = [f"v({node})" for node in PROBES]
+    saves = probes + vce_saves(vce)
+
     def simulate(case):
         test, band = case
-        control = ["run", f"wrdata {table_name(band, test)} " + " ".join(f"v({node})" for node in PROBES), *vce_control(vce)]
-        deck = spice.compose(BENCH, header, cells, {"band0": band & 1, "band1": band >> 1, "test": test},
-                             [f"v({node})" for node in PROBES] + vce_saves(vce), control)
+        control = ["run", f"wrdata {table_name(band, test)} " + " ".join(probes), *vce_control(vce)]
+        deck = spice.compose(BENCH, header, cells, {"band0": band & 1, "band1": band >> 1, "test": test}, saves, control)
         return spice.run(deck, folder, f"sweep_band{band}_test{test}")
 
     cases = [(test, band) for test in map(int, options.tests.split(",")) for band in map(int, options.bands.split(","))]

@@ -152,17 +152,14 @@ def test_stairs_see_a_beating_output():
 
 
 def chain_table(count, done=True, carrier=38.5e9):
-    step = 0.5e-12
-    time = np.arange(0, 54e-9, step)
+    time = np.arange(0, 54e-9, 0.5e-12)
     table = counter_table(count, done)
     table = {name: np.interp(time, table["time"], values) for name, values in table.items() if name != "time"} | {"time": time}
-    table["v(done)"] = np.where(time > 40e-9, 1.2 if done else 0.0, 0.0)
     vco = 0.8 * np.sin(2 * np.pi * carrier * time)
     table |= {"v(xdut.tank_p)": vco / 2, "v(xdut.tank_n)": -vco / 2, "v(outp)": 0.4 * np.sin(2 * np.pi * carrier * time + 1),
               "v(outn)": -0.4 * np.sin(2 * np.pi * carrier * time + 1)}
     table["v(divout)"] = np.where(np.sin(2 * np.pi * carrier / 128 * time) > 0, 1.2, 0.0)
     table["v(ref)"] = np.where(((time - 12e-9) % 25e-9 < 12.5e-9) & (time > 12e-9), 1.2, 0.0)
-    table["v(vddl)"] = np.full_like(time, 1.2)
     for source, node in chain.SUPPLIES.items():
         table[f"v({node})"] = np.full_like(time, 1.2 if node == "vddl" else 1.5)
         table[f"i({source})"] = np.full_like(time, -0.01)
