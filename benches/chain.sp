@@ -1,7 +1,6 @@
 erdilb whole circuit with the test counter, one period of a 40 MHz reference
-.param vdd=1.5 vdiv=2.5 vlogic=1.2
-.param band0=1 band1=0 tune=0.3
-.param enable=0.5n disable=50n
+.param band0=0 band1=1 tune=0.6
+* enable, disable, start, ref_first, ref_period, stop and step come from measure.chain
 
 * SUPPLIES AND BENCH CURRENT
 vcc vcc 0 {vdd}
@@ -23,16 +22,15 @@ vtune tune_src 0 {tune}
 rtune tune_src vtune 1k
 
 * TEST INPUTS
-* first REF rise at 12 ns, once the divider's bias line has settled; START at 5 ns
-vref ref_src 0 pulse(0 {vlogic} 12n 50p 50p 12.45n 25n)
+* START before the first REF rise, which waits for the divider's bias line
+vref ref_src 0 pulse(0 {vlogic} {ref_first} 50p 50p {ref_period/2-50p} {ref_period})
 rref ref_src ref 200
-vstart start_src 0 pwl(0 0 5n 0 5.05n {vlogic} 7n {vlogic} 7.05n 0)
+vstart start_src 0 pwl(0 0 {start} 0 {start+50p} {vlogic} {start+2n} {vlogic} {start+2.05n} 0)
 rstart start_src start 200
 vperiods periods_src 0 0
 rperiods periods_src periods 200
 
 * MACRO, COUNTER AND LOADS
-.include ../cells/core.sp
 .include ../cells/erdilb.sp
 .include logic.inc
 xdut outp outn vtune band0 band1 en test iref divout det detref vcc vdiv vddl 0 erdilb
@@ -48,5 +46,5 @@ cdetref detref 0 20f
 ikick xdut.tank_p xdut.tank_n trrandom(2 10p 0 2u 0)
 
 .options method=gear
-.tran 0.5p 54n 0 0.5p
+.tran {step} {stop} 0 {step}
 .end

@@ -1,103 +1,134 @@
-* erdilb converter with VDIV up and VDDL down, largest voltage on an lv gate oxide
+erdilb converter with VDIV up and VDDL down, highest voltage across a thin gate oxide
+.param vdd=1.5 vdiv=2.5 vlogic=1.2
+.param start=10n ramp=1u
 
-.param fin=38.5e9 amp=0.35
-.param vdiv=2.625 vlogic=0 vdd=1.575
-.param tstop=24n tramp=1n
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.temp 27
-
-.include ../cells/divider.sp
-.include ../cells/converter.sp
-
-.options method=gear reltol=1e-3
-
-* SUPPLIES
-* VDIV comes up fast while VDDL stays at ground
-vvdiv vdiv 0 pwl(0 0 {tramp} {vdiv})
-vvddl vddl 0 {vlogic}
-vvcc vcc 0 pwl(0 0 0.2n {vdd})
-
-* BIAS SOURCE
-iref bref 0 pwl(0 0 0.3n 0 0.4n 0.4m)
-xbref bref bref vcc vcc sg13_hv_pmos w=40u l=0.45u ng=8 ad=8p as=10p pd=42u ps=52u
-xbout bline bref vcc vcc sg13_hv_pmos w=40u l=0.45u ng=8 ad=8p as=10p pd=42u ps=52u
-xbrt bline ibias 0 rppd w=2u l=0.8u
-xbcw bline 0 cparasitic c=40f
-xbcd ibias 0 cparasitic c=40f
-
-* INPUT
-vsp srcp 0 sin({vdd} {amp} {fin} 0.3n)
-vsn srcn 0 sin({vdd} {-amp} {fin} 0.3n)
-rsp srcp inp 50
-rsn srcn inn 50
+* SUPPLIES AND BENCH CURRENT
+* VCC steady, VDIV ramped from ground after the operating point, VDDL held at ground
+vvcc vcc 0 {vdd}
+vvdiv vdiv 0 pwl(0 0 {start} 0 {start + ramp} {vdiv})
+vvddl vddl 0 0
+iref vcc iref 50u
 
 * CONTROLS
-ven en 0 0
-vtest test 0 0
+* EN and TEST come from VDDL logic, so they are low while VDDL is down
+ven en_src 0 0
+ren en_src en 200
+vtest test_src 0 0
+rtest test_src test 200
 
-* DEVICES UNDER TEST
+* INPUT
+* buffer outputs at rest on VCC, behind 50 ohm
+rsp vcc inp 50
+rsn vcc inn 50
+
+* BIAS, DIVIDER AND CONVERTER
+xbias iref en test vbb vbuf vvar gate_vco gate_buf gate_cross bias_det ibias vcc 0 bias
 xdiv inp inn divp divn ibias vdiv 0 divider
 xconv divp divn out en test vddl 0 converter
 
 * LOAD
+xlp lout out vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+xln lout out 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xlw out 0 cparasitic c=8f
 xld out 0 cparasitic c=50f
 
-.tran 0.5p {tstop} 0 1p
+* the replica is off in power-down and VBB floats, which stops the cold operating point without a hint
+.nodeset v(vbb)=0 v(vbuf)=0 v(xbias.rep_top)=0 v(xbias.rep_em)=0
+.tran 10p {start + ramp + 1u} 0 {ramp / 50}
 
 .control
-run
 define larger(a, b) (a + b + abs(a - b)) / 2
-meas tran divpp pp v(divp) from=12n to=24n
 
-* LV GATE OXIDES
-let lv_gate_max_v = 0
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(en) - v(xconv.dis))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(en) - v(vddl))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(test) - v(xconv.dis))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(test) - v(vddl))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(en) - v(xconv.nand))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(en) - 0)))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(test) - v(xconv.nand))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(test) - 0)))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.dis) - v(xconv.on))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.dis) - v(vddl))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.dis) - 0)))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.dis) - v(xconv.ref))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.diode) - v(xconv.diode))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.diode) - 0)))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.dis) - v(xconv.diode))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.dis) - v(xconv.gp))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.dis) - v(xconv.gn))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.on) - 0)))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.on) - v(xconv.gp))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.on) - v(vddl))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.on) - v(xconv.gn))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.gp) - v(xconv.d1))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.gp) - v(xconv.tail))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.gp) - 0)))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.gn) - v(xconv.d2))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.gn) - v(xconv.tail))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.gn) - 0)))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.diode) - v(xconv.tail))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.d1) - v(xconv.d1))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.d1) - v(vddl))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.d1) - v(xconv.d2))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.dis) - v(xconv.d2))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.d2) - v(xconv.o1))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.d2) - v(vddl))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.d2) - 0)))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.o1) - v(out))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.o1) - v(vddl))))
-let lv_gate_max_v = larger(lv_gate_max_v, vecmax(abs(v(xconv.o1) - 0)))
+* FAST AND SLOW VDIV RAMP
+foreach ramp_ns 10 1000
+  alterparam ramp = {$ramp_ns}n
+  reset
+  run
+  meas tran vcc_v avg v(vcc)
+  meas tran vdiv_max_v max v(vdiv)
+  meas tran vddl_max_v max v(vddl)
+  meas tran div_out_max_v max v(divp)
 
-print lv_gate_max_v
+  * THIN GATE OXIDES OF THE CONVERTER
+  * oxide_max over the whole run, oxide_up once VDIV has been up for 0.5 us
+  let oxide_max = 0
+  let oxide_up = 0
+  let up = time gt (vecmax(time) - 500n)
+  let oxide_max = larger(oxide_max, vecmax(abs(v(en) - v(xconv.dis))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(en) - v(xconv.dis)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(en) - v(xconv.nand))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(en) - v(xconv.nand)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(en) - 0)))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(en) - 0) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(test) - v(xconv.nand))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(test) - v(xconv.nand)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(test) - 0)))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(test) - 0) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.dis) - v(xconv.on))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.dis) - v(xconv.on)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.dis) - 0)))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.dis) - 0) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.diode) - 0)))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.diode) - 0) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.dis) - v(xconv.diode))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.dis) - v(xconv.diode)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.dis) - v(xconv.gp))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.dis) - v(xconv.gp)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.dis) - v(xconv.gn))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.dis) - v(xconv.gn)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.gp) - v(xconv.d1))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.gp) - v(xconv.d1)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.gp) - v(xconv.tail))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.gp) - v(xconv.tail)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.gp) - 0)))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.gp) - 0) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.gn) - v(xconv.d2))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.gn) - v(xconv.d2)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.gn) - v(xconv.tail))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.gn) - v(xconv.tail)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.gn) - 0)))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.gn) - 0) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.diode) - v(xconv.tail))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.diode) - v(xconv.tail)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.dis) - v(xconv.d2))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.dis) - v(xconv.d2)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.d2) - v(xconv.o1))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.d2) - v(xconv.o1)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.d2) - 0)))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.d2) - 0) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.o1) - v(out))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.o1) - v(out)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.o1) - 0)))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.o1) - 0) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(en) - v(vddl))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(en) - v(vddl)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(test) - v(xconv.dis))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(test) - v(xconv.dis)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(test) - v(vddl))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(test) - v(vddl)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.dis) - v(vddl))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.dis) - v(vddl)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.dis) - v(xconv.ref))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.dis) - v(xconv.ref)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.on) - 0)))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.on) - 0) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.on) - v(xconv.gp))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.on) - v(xconv.gp)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.on) - v(vddl))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.on) - v(vddl)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.on) - v(xconv.gn))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.on) - v(xconv.gn)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.d1) - v(vddl))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.d1) - v(vddl)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.d1) - v(xconv.d2))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.d1) - v(xconv.d2)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.d2) - v(vddl))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.d2) - v(vddl)) * up))
+  let oxide_max = larger(oxide_max, vecmax(abs(v(xconv.o1) - v(vddl))))
+  let oxide_up = larger(oxide_up, vecmax(abs(v(xconv.o1) - v(vddl)) * up))
+  let lv_gate_ramp{$ramp_ns}ns_v = oxide_max
+  let lv_gate_up_v = oxide_up
+  print lv_gate_ramp{$ramp_ns}ns_v lv_gate_up_v
+end
 .endc
-
 .end

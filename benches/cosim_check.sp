@@ -3,13 +3,13 @@ Test counter through the d_cosim wrapper, 300 MHz over one 40 MHz period
 .include $ROOT/benches/logic.inc
 
 * SUPPLIES AND STIMULUS
-* REF rises first at 8 ns and START at 5 ns, as in the whole-circuit run.
+* START at 4 ns and the first REF rise at 9 ns, as in the whole-circuit run.
 * The second START at 50 ns must clear the result at once.
 vddl vddl 0 1.2
 vss vss 0 0
 vclk clk 0 pulse(0 1.2 0.5n 20p 20p 1.64667n 3.33333n)
-vref ref 0 pulse(0 1.2 8n 20p 20p 12.48n 25n)
-vstart start 0 pwl(0 0 5n 0 5.02n 1.2 10n 1.2 10.02n 0
+vref ref 0 pulse(0 1.2 9n 20p 20p 12.48n 25n)
+vstart start 0 pwl(0 0 4n 0 4.02n 1.2 6n 1.2 6.02n 0
 + 50n 0 50.02n 1.2 55n 1.2 55.02n 0)
 vperiods periods 0 0
 ven en 0 1.2

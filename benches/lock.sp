@@ -1,8 +1,9 @@
 erdilb buffer alone, injection-locked from a 100 ohm source
-.param vdd=1.5 vdiv=2.5 vlogic=1.2
 .param fin=38.5e9
-* weakest VCO amplitude of the slow corners, differential peak
-.param drive=0.37
+* weakest VCO amplitude of the slow corners, differential peak: 330 mV at ss_hot in band
+* code 3 with TEST high, from the extracted core at VTUNE 1.2 V, less 30 mV
+.param drive=0.30
+* stop and step come from measure.lock
 
 * SUPPLIES AND BENCH CURRENT
 vcc vcc 0 {vdd}
@@ -21,8 +22,8 @@ rdriven drive_n inn 50
 
 * BUFFER, ITS LINE AND LOADS
 * the VCO half of the lines cell is left open
-xbias iref en test vbb gate_vco gate_buf gate_cross bias_det bias_div vcc 0 bias
-xbuffer inp inn outp outn vbb gate_buf gate_cross 0 buffer
+xbias iref en test vbb vbuf vvar gate_vco gate_buf gate_cross bias_det bias_div vcc 0 bias
+xbuffer inp inn outp outn vbb vbuf gate_buf gate_cross 0 buffer
 xlines open_p open_n outp outn vcc lines
 rload outp outn 100
 xdetector outp outn det detref bias_det vcc 0 detector
@@ -33,5 +34,5 @@ cdet det 0 20f
 cdetref detref 0 20f
 
 .options method=gear
-.tran 0.5p 8n 0 0.5p
+.tran {step} {stop} 0 {step}
 .end

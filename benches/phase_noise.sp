@@ -20,10 +20,16 @@ rband1 band1_src band1 200
 vtune tune_src 0 0.3
 rtune tune_src vtune 1k
 
-* MACRO AND LOADS
-.include ../cells/core.sp
-.include ../cells/erdilb.sp
-xdut outp outn vtune band0 band1 en test iref divout det detref vcc vdiv vddl 0 erdilb
+* BLOCKS AND LOADS
+* The blocks are placed one by one with the VCO and buffer schematics, because .ac and
+* .noise below cut the pair's couplings by name and the drawn core renumbers them.
+xbias iref en test vbb vbuf vvar gate_vco gate_buf gate_cross bias_det bias_div vcc 0 bias
+xvco tank_p tank_n vtune band0 band1 vbb vvar gate_vco 0 vco
+xbuffer tank_p tank_n outp outn vbb vbuf gate_buf gate_cross 0 buffer
+xlines tank_p tank_n outp outn vcc lines
+xdetector outp outn det detref bias_det vcc 0 detector
+xdivider outp outn div_p div_n bias_div vdiv 0 divider
+xconverter div_p div_n divout en test vddl 0 converter
 rload outp outn 100
 cdivout divout 0 50f
 cdet det 0 20f
@@ -31,9 +37,9 @@ cdetref detref 0 20f
 
 * TANK PROBE
 * a kick for the transient, and the current of .ac and .noise
-iprobe xdut.tank_p xdut.tank_n dc 0 ac 1 pulse(0 200u 0.1n 10p 10p 20p 1)
+iprobe tank_p tank_n dc 0 ac 1 pulse(0 200u 0.1n 10p 10p 20p 1)
 
-.save v(xdut.tank_p) v(xdut.tank_n)
+.save v(tank_p) v(tank_n)
 .options method=gear
 .tran 0.5p 6n 0 0.5p
 
@@ -41,17 +47,17 @@ iprobe xdut.tank_p xdut.tank_n dc 0 ac 1 pulse(0 200u 0.1n 10p 10p 20p 1)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata oscillation.txt v(xdut.tank_p) v(xdut.tank_n)
+wrdata oscillation.txt v(tank_p) v(tank_n)
 
 * The pair's couplings are cut for .ac and .noise: the tank then shows its loaded
 * resistance and Q, and the pair adds its noise without its negative resistance.
-alter c.xdut.xcore.xvco.xcc1.c1 capacitance=1e-18
-alter c.xdut.xcore.xvco.xcc2.c1 capacitance=1e-18
+alter c.xvco.xcc1.c1 capacitance=1e-18
+alter c.xvco.xcc2.c1 capacitance=1e-18
 ac lin 801 30e9 46e9
-let impedance = mag(v(xdut.tank_p) - v(xdut.tank_n))
+let impedance = mag(v(tank_p) - v(tank_n))
 wrdata impedance.txt impedance
 save all
-noise v(xdut.tank_p, xdut.tank_n) iprobe lin 801 30e9 46e9
+noise v(tank_p, tank_n) iprobe lin 801 30e9 46e9
 setplot noise1
 wrdata noise.txt onoise_spectrum
 .endc

@@ -34,9 +34,9 @@ cdetref detref 0 20f
 * 2 uA rms in 10 ps steps: the tank's 8.7 pA/rtHz from .noise over 50 GHz
 ikick xdut.tank_p xdut.tank_n trrandom(2 10p 0 2u 0)
 
-.save v(en) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vbb) v(xdut.xcore.xvco.tail) v(xdut.xcore.xbuffer.tail) v(xdut.xcore.xbuffer.cross_tail)
+.save v(en) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vbb) v(xdut.xcore.xvco_tail) v(xdut.xcore.xbuffer_tail) v(xdut.xcore.xbuffer_cross_tail)
 .options method=gear
-.tran 0.5p 10n 0 0.5p
+.tran 1p 10n 0 1p
 
 .control
 run
@@ -44,8 +44,8 @@ set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(en) v(xdut.tank_p) v(xdut.tank_n)
 meas tran vbb_v avg v(xdut.vbb) from=8n to=10n
-meas tran vco_tail_v avg v(xdut.xcore.xvco.tail) from=8n to=10n
-meas tran buffer_tail_v avg v(xdut.xcore.xbuffer.tail) from=8n to=10n
-meas tran cross_tail_v avg v(xdut.xcore.xbuffer.cross_tail) from=8n to=10n
+meas tran vco_tail_v avg v(xdut.xcore.xvco_tail) from=8n to=10n
+meas tran buffer_tail_v avg v(xdut.xcore.xbuffer_tail) from=8n to=10n
+meas tran cross_tail_v avg v(xdut.xcore.xbuffer_cross_tail) from=8n to=10n
 .endc
 .end

@@ -1,7 +1,6 @@
 erdilb tuning sweep, one band code with VTUNE in seven stairs
 .param band0=0 band1=0 test=1
-.param stair=3n first=11n
-.param vdd=1.5 vdiv=2.5 vlogic=1.2
+* first, stair and step come from measure.sweep
 
 * SUPPLIES AND BENCH CURRENT
 vcc vcc 0 {vdd}
@@ -10,8 +9,9 @@ vlogic vddl 0 {vlogic}
 iref vcc iref 50u
 
 * CONTROL INPUTS
-* CMOS drivers modelled as 20 ps edges behind 200 ohm
-ven en_src 0 pwl(0 0 0.2n 0 0.22n {vlogic})
+* EN is high from the operating point, so the HBTs start at their self-heated temperature.
+* Their thermal time constant is about 5 ns, and an enable edge would drift every stair.
+ven en_src 0 {vlogic}
 ren en_src en 200
 vtest test_src 0 {test*vlogic}
 rtest test_src test 200
@@ -28,7 +28,6 @@ vtune tune_src 0 pwl(0 0 {first} 0 {first+20p} 0.2 {first+stair} 0.2 {first+stai
 rtune tune_src vtune 1k
 
 * MACRO AND LOADS
-.include ../cells/core.sp
 .include ../cells/erdilb.sp
 xdut outp outn vtune band0 band1 en test iref divout det detref vcc vdiv vddl 0 erdilb
 * doubler input
@@ -37,10 +36,10 @@ cdivout divout 0 50f
 cdet det 0 20f
 cdetref detref 0 20f
 
-* START KICK
-* devices are silent in transient, so one short current pulse unbalances the tank
-ikick xdut.tank_p 0 pulse(0 200u 0.5n 10p 10p 20p 1)
+* TANK NOISE
+* 2 uA rms in 10 ps steps: the tank's 8.7 pA/rtHz from .noise over 50 GHz
+ikick xdut.tank_p xdut.tank_n trrandom(2 10p 0 2u 0)
 
 .options method=gear reltol=1e-4
-.tran 0.5p {first+6*stair}
+.tran {step} {first+6*stair} 0 {step}
 .end

@@ -1,4 +1,4 @@
-.subckt bias IREF EN TEST VBB GVCO GBUF GCROSS IDET IDIV VCC VSS
+.subckt bias IREF EN TEST VBB VBUF VVAR GVCO GBUF GCROSS IDET IDIV VCC VSS
 * ENABLE LEVELS ON VCC
 * thick-oxide gates take the full VCC swing; the PMOS stays off with a 1.14 V input
 xen1_p en_b EN VCC VCC sg13_hv_pmos w=16u l=0.45u ng=4 ad=4p as=4p pd=20u ps=20u
@@ -29,14 +29,20 @@ xturn_off turn en_h VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=
 
 * CORE LEGS
 * 0.4 mA each into a 20 um diode
-xleg_v GVCO turn VCC VCC sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.6p as=4.6p pd=26u ps=26u
-xdio_v GVCO GVCO VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4 ad=5p as=5p pd=26u ps=26u
+xleg_v gvco_diode turn VCC VCC sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.6p as=4.6p pd=26u ps=26u
+xdio_v gvco_diode gvco_diode VSS VSS sg13_lv_nmos w=20u l=0.3u ng=1 ad=5.4p as=5.4p pd=40.6u ps=40.6u
+* Each tail gate is fed through a resistor, so that its current rises over a few tenths
+* of a nanosecond (0.5 kohm into the 0.6 pF VCO tail gate). The swing then no longer overshoots
+* at enable before the tail node has risen with it, which lifted Vce to 1.616 V at ff_cold.
+xrc_v gvco_diode GVCO VSS rppd w=2u l=3.8u
 xoff_v GVCO en_b VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=2p as=2p pd=12u ps=12u
-xleg_b GBUF turn VCC VCC sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.6p as=4.6p pd=26u ps=26u
-xdio_b GBUF GBUF VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4 ad=5p as=5p pd=26u ps=26u
+xleg_b gbuf_diode turn VCC VCC sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.6p as=4.6p pd=26u ps=26u
+xdio_b gbuf_diode gbuf_diode VSS VSS sg13_lv_nmos w=20u l=0.3u ng=1 ad=5.4p as=5.4p pd=40.6u ps=40.6u
+xrc_b gbuf_diode GBUF VSS rppd w=2u l=3.1u
 xoff_b GBUF en_b VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=2p as=2p pd=12u ps=12u
-xleg_x GCROSS turn VCC VCC sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.6p as=4.6p pd=26u ps=26u
-xdio_x GCROSS GCROSS VSS VSS sg13_lv_nmos w=20u l=0.3u ng=4 ad=5p as=5p pd=26u ps=26u
+xleg_x gcross_diode turn VCC VCC sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.6p as=4.6p pd=26u ps=26u
+xdio_x gcross_diode gcross_diode VSS VSS sg13_lv_nmos w=20u l=0.3u ng=1 ad=5.4p as=5.4p pd=40.6u ps=40.6u
+xrc_x gcross_diode GCROSS VSS rppd w=1u l=3.8u
 xoff_x GCROSS en_b VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=2p as=2p pd=12u ps=12u
 
 * TEST LEGS
@@ -61,11 +67,22 @@ xhold_test test_gate test_h VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0
 xrep_p rep_off en_h VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrep_n rep_off en_h VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xvbb_sw rep_top rep_off VCC VCC sg13_hv_pmos w=60u l=0.45u ng=12 ad=15p as=15p pd=84u ps=84u
-xvbb_rt rep_top VBB VSS rppd w=2u l=2.5u
+xvbb_rt rep_top VBUF VSS rppd w=2u l=1.65u
+* buffer bases sit one step above VBB, which lifts the buffer tail and lowers its Vce
+xvbb_rs VBUF VBB VSS rppd w=4u l=1.7u
+* power-down: VBB kept near 0.75 V, so the emitters float up and no HBT sees the full VCC
+xvbb_hold VCC VBB VSS rhigh w=0.5u l=15u
 xvbb_q VBB VBB rep_em VSS npn13G2 Nx=1
 xvbb_rb rep_em VSS VSS rppd w=2u l=5u
 * holds VBB against the base-feed kicks of both stages
 xvbb_c VBB VSS cap_cmim w=10u l=10u
+
+* VARACTOR GATE BIAS
+* The varactor gates take VBB through their own feed. A bias set by a mirror leg
+* into a resistor held them off VCC, but at 6 kohm against about 1 pF of gate
+* capacitance it settled with a 9 ns time constant after EN.
+xvar_r VBB VVAR VSS rppd w=4u l=1u
+xvar_c VVAR VSS cap_cmim w=10u l=10u
 
 * WIRE LOADS
 xw_turn turn VSS cparasitic c=15f
@@ -73,6 +90,7 @@ xw_gv GVCO VSS cparasitic c=20f
 xw_gb GBUF VSS cparasitic c=20f
 xw_gx GCROSS VSS cparasitic c=20f
 xw_vbb VBB VSS cparasitic c=25f
+xw_vbuf VBUF VSS cparasitic c=10f
 xw_ref IREF VSS cparasitic c=5f
 xw_det IDET VSS cparasitic c=10f
 xw_gate test_gate VSS cparasitic c=5f

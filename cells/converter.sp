@@ -16,6 +16,9 @@ xrtop ref vg VSS rppd w=1u l=14u
 xrbot vg diode VSS rppd w=1u l=9.8u
 xdiode diode diode VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xdoff diode dis VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* About 100 kohm bleed. With VDDL down the diode is off, and without this path the coupling caps
+* leave the input gates charged for microseconds once VDIV has come up.
+xbleed diode VSS VSS rhigh w=0.5u l=34u
 xvgw vg VSS cparasitic c=5f
 
 * INPUT COUPLING
@@ -30,8 +33,8 @@ xinpw INP VSS cparasitic c=4f
 xinnw INN VSS cparasitic c=4f
 
 * GATE HOLD
-* The pmos clamps conduct while VDDL is still down, so the divider cannot pump the gates up through the
-* coupling caps before the logic supply arrives.
+* While VDDL is still down the pmos clamps stop the gates about one threshold above VSS, and the
+* bleed on the diode takes them the rest of the way once VDIV has settled.
 xgpn gp dis VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xgnn gn dis VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xgpp VSS on gp VDDL sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u
@@ -45,6 +48,8 @@ xt1 tail diode VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=
 xt2 tail diode VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xt3 tail diode VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xt4 tail diode VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* about 100 kohm: the gates' channel charge would otherwise leave the tail below VSS in power-down
+xtbleed tail VSS VSS rhigh w=0.5u l=34u
 xm3 d1 d1 VDDL VDDL sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u
 xm4 d2 d1 VDDL VDDL sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u
 * parks the amplifier output low so the inverters draw nothing when disabled

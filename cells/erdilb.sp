@@ -1,9 +1,9 @@
 .subckt erdilb OUTP OUTN VTUNE BAND0 BAND1 EN TEST IREF DIVOUT DET DETREF VCC VDIV VDDL VSS
 * BIAS
-xbias IREF EN TEST vbb gate_vco gate_buf gate_cross bias_det bias_div VCC VSS bias
+xbias IREF EN TEST vbb vbuf vvar gate_vco gate_buf gate_cross bias_det bias_div VCC VSS bias
 
 * VCO AND BUFFER
-xcore tank_p tank_n OUTP OUTN VTUNE BAND0 BAND1 vbb gate_vco gate_buf gate_cross VSS core
+xcore tank_p tank_n OUTP OUTN VTUNE BAND0 BAND1 vbb vbuf vvar gate_vco gate_buf gate_cross VSS core
 xlines tank_p tank_n OUTP OUTN VCC lines
 
 * TEST BLOCKS

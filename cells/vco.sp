@@ -1,4 +1,4 @@
-.subckt vco TP TN VTUNE BAND0 BAND1 VBB GTAIL VSS
+.subckt vco TP TN VTUNE BAND0 BAND1 VBB VVAR GTAIL VSS
 * CROSS-COUPLED PAIR
 * Nx 4: the 4.3 mA tail stays well under the knee (ikf 9 mA)
 xq1 TP base_p tail VSS npn13G2 Nx=4
@@ -12,16 +12,16 @@ xrb2 base_n VBB VSS rppd w=0.5u l=4u
 
 * TAIL
 * 4.3 mA: 12 times the leg; more lifts the ff_cold swing and Vce past 1.6 V
-xmt tail GTAIL VSS VSS sg13_lv_nmos w=245u l=0.3u ng=49 ad=66p as=66p pd=294u ps=294u
+xmt tail GTAIL VSS VSS sg13_lv_nmos w=245u l=0.3u ng=12 ad=49.6p as=49.6p pd=270u ps=270u
 
 * VARACTORS
-* accumulation side only: gate on VBB, so C falls with VTUNE at every corner
+* accumulation side only: gate on VVAR, so C falls with VTUNE at every corner
 xcv1 TP gate_p cap_cmim w=14.2u l=14.2u
 xcv2 TN gate_n cap_cmim w=14.2u l=14.2u
 xmv1 VTUNE gate_p VTUNE VTUNE sg13_lv_pmos w=24u l=0.5u ng=24 ad=5.5p as=5.5p pd=53u ps=53u
 xmv2 VTUNE gate_n VTUNE VTUNE sg13_lv_pmos w=24u l=0.5u ng=24 ad=5.5p as=5.5p pd=53u ps=53u
-xrv1 gate_p VBB VSS rppd w=0.5u l=20u
-xrv2 gate_n VBB VSS rppd w=0.5u l=20u
+xrv1 gate_p VVAR VSS rppd w=0.5u l=6u
+xrv2 gate_n VVAR VSS rppd w=0.5u l=6u
 
 * BAND BANK
 * differential switches: the mid node is a virtual ground, so Ron counts half
@@ -39,20 +39,6 @@ xrb1n band1_n VSS VSS rppd w=0.5u l=20u
 
 * TANK TRIM
 * fixed MIM to ground sets the band centre
-xcf1 TP VSS cap_cmim w=12.4u l=12.4u
-xcf2 TN VSS cap_cmim w=12.4u l=12.4u
-
-* WIRE LOADS
-* collectors to the line ports, MIM bottom plates
-xcwtp TP VSS cparasitic c=8f
-xcwtn TN VSS cparasitic c=8f
-xcwbp base_p VSS cparasitic c=2f
-xcwbn base_n VSS cparasitic c=2f
-xcwt tail VSS cparasitic c=10f
-xcwgp gate_p VSS cparasitic c=3.4f
-xcwgn gate_n VSS cparasitic c=3.4f
-xcwb0p band0_p VSS cparasitic c=1f
-xcwb0n band0_n VSS cparasitic c=1f
-xcwb1p band1_p VSS cparasitic c=1.2f
-xcwb1n band1_n VSS cparasitic c=1.2f
+xcf1 TP VSS cap_cmim w=10.9u l=10.9u
+xcf2 TN VSS cap_cmim w=10.9u l=10.9u
 .ends vco

@@ -31,17 +31,20 @@ none does yet. "Pending" means the covering part is on the pending list in
      - serious
      - The last divider stage is AC-coupled through cap_cmim into an lv pair on VDDL,
        biased at about 0.6 V and held at VSS when off.
-     - ``chain`` row ``count_error`` at every corner. ``benches/converter_supply.sp``
-       (tt models, VDIV ramped to 2.625 V in 1 ns, VDDL, EN and TEST at 0 V, divider
-       toggling) was run once outside CI and printed ``lv_gate_max_v`` = 0.897 V. That
-       is below the 1.2 V rating of the thin oxide but above the plan's VDDL + 0.1 V,
-       which is 0.1 V with VDDL at 0 V, so the case stays open on the pending list.
+     - ``chain`` row ``count_error`` at every corner. The ``converter_supply`` bench runs
+       the real bias block with VDDL, EN and TEST at 0 V and VDIV ramped in 10 ns and in
+       1 us. Two ``rhigh`` bleeds in the converter bring the settled gate voltage to
+       0.014 V at tt and 0.086 V at ss_cold (row ``converter_supply_order``). During
+       the 10 ns ramp the gates still reach 0.60 to 0.78 V, under the 1.2 V oxide
+       rating, and that transient stays on the pending list.
    * - 3
      - A 35 ns whole-circuit run ended before the count was final and before DONE.
      - serious
-     - DONE is made in the divided-clock domain; the first REF edge is at 8 ns and the
-       run is long enough to read COUNT and DONE before EN falls.
-     - ``chain`` rows ``count_error`` and ``main_locked``; the RTL testbench checks DONE.
+     - DONE is made in the divided-clock domain. The first REF edge is at 9 ns, once the
+       divider's bias line has settled. COUNT and DONE are read at 45.5 ns, before EN
+       falls at 46 ns, and the run ends at 49 ns.
+     - ``chain`` rows ``count_error``, ``divide_ratio`` and ``main_locked``; the RTL
+       testbench checks DONE.
    * - 4
      - The IREF line carried every leg's mirror device and was charged by 50 uA, so
        start-up took over 6 ns at ss_cold.
@@ -79,7 +82,8 @@ none does yet. "Pending" means the covering part is on the pending list in
      - A lock window inside power-down reads no carrier.
      - minor
      - The window is the 2 ns before EN falls.
-     - ``chain`` figure ``locked`` (window 44 to 46 ns, EN falls at 46 ns).
+     - ``chain`` figure ``locked`` (window 44 to 46 ns, EN falls at 46 ns), as the bench
+       now stands.
    * - 10
      - The output margin at ss_hot is under 1 dB.
      - minor
@@ -104,8 +108,9 @@ none does yet. "Pending" means the covering part is on the pending list in
      - serious
      - The rising edge of START clears DONE, FLAG and COUNT asynchronously (two-phase
        request in the RTL).
-     - ``tests/rtl/counter_tb.sv`` runs second counts with no REF and with no divided
-       clock; the signoff logic bench is pending.
+     - The signoff ``logic`` bench (rows ``logic_bench`` and ``logic_reset``) runs
+       ``tests/rtl/counter_tb.sv``, which runs second counts with no REF and with no
+       divided clock.
    * - 14
      - No bench ran the buffer with TEST low, where the divider input followers are off
        and no longer add their negative input conductance.
@@ -113,3 +118,86 @@ none does yet. "Pending" means the covering part is on the pending list in
      - The sweep runs every band code with TEST high and with TEST low and reports the
        worst output, lock and Vce of both.
      - ``sweep`` prints the coverage of each TEST state beside the worst of both.
+   * - 15
+     - The sweep, lock and chain ran every corner at 1.5, 2.5 and 1.2 V, because the
+       bench's own ``.param`` followed the corner header and the last one wins.
+     - serious
+     - ``measure.spice.compose`` drops the header's parameter names from the bench's
+       own ``.param`` lines. Each command bench prints ``vcc_v``, ``vdiv_v`` and
+       ``vddl_v`` and fails when one is more than 1 mV off the corner.
+     - ``test_corner_supply_is_the_one_simulated`` runs ngspice under a 1.425 V header;
+       the supply figures of every sweep, lock and chain record.
+   * - 16
+     - At the real ff_cold supply the buffer pair reached 1.640 V Vce and the cross and
+       VCO pairs 1.60 V, against 1.6 V.
+     - serious
+     - The buffer bases take VBUF, one resistor step above VBB in the replica, which
+       lifts the buffer tail by about 60 mV. In power-down an ``rhigh`` from VCC holds
+       VBB near 0.75 V, so the emitters float up and no HBT sees the full VCC. The tail
+       gates are fed through resistors, so the swing no longer overshoots at enable. The
+       enable transient at ff_cold still reaches 1.585 V on the VCO pair in band code 0
+       (extracted core), over the project's aim of 1.57 V, so the aim stays pending.
+     - ``sweep`` row ``hbt_vce_sweep`` and ``chain`` row ``hbt_vce_chain`` at every
+       corner; the aim is on the pending list.
+   * - 17
+     - At the real slow supply the VCO amplitude fell to 325 mV, under the 370 mV that
+       drove the lock bench, and the tails sat near triode at 0.24 to 0.28 V.
+     - serious
+     - VBUF lifts the buffer tail, the weakest one, to about 0.31 V at ss_hot. The
+       sweep prints the tail nodes, the tail currents and ``tail_margin_mv`` (Vds less
+       the model's Vdsat less 50 mV). The lock drive is retyped to 300 mV, under the
+       330 mV seen at ss_hot in band code 3.
+     - ``sweep`` rows ``tail_saturation`` and ``lock_drive_amplitude``.
+   * - 18
+     - ``count_error`` took its expected count from DIVOUT, so a divider at /64, /34 or
+       /256 passed.
+     - serious
+     - The expected count is the output frequency over 128 times the REF period, and
+       the chain prints ``divide_ratio``.
+     - ``test_chain_count_follows_the_carrier_not_divout``; ``chain`` row
+       ``divide_ratio`` at every corner.
+   * - 19
+     - Output power from half the peak-to-peak read the fundamental 0.1 to 0.3 dB high
+       at ff_cold.
+     - minor
+     - The sweep takes a DFT at the measured frequency over whole cycles.
+     - ``test_fundamental_ignores_harmonics_and_offset`` and
+       ``test_stairs_power_is_the_fundamental``.
+   * - 20
+     - The buffer is a regenerative amplifier, so no lock row could fail whatever its
+       cross pair did.
+     - minor
+     - The ``ringdown`` bench kicks the undriven buffer and fits the decay of its ring.
+     - ``ringdown`` rows ``buffer_ringdown`` at every corner and
+       ``buffer_ringdown_mismatch`` over 8 samples at ff_cold.
+   * - 21
+     - The detector bench stopped at +4 dBm while the buffer reached 6.9 dBm at ff_cold.
+     - minor
+     - The staircase runs to +8 dBm, one constant in the deck that the post script
+       reads.
+     - ``detector`` rows at every corner; ``test_deck_reaches_past_the_buffer``.
+   * - 22
+     - The sweep's start kick landed before the tails were on, and at ss_hot the VCO
+       started from numerical noise.
+     - minor
+     - The sweep uses the seeded trrandom tank current and starts with EN high from the
+       operating point, which also keeps the HBT self-heating from drifting the stairs.
+     - every ``sweep`` record (the VCO oscillates by 1.5 ns).
+   * - 23
+     - Records out of step with the code: rows 3, 9 and 13 of this table, the comment in
+       ``benches/cosim_check.sp``, an empty ``crossings`` target, divider and supply-order
+       benches tied to the tt models, and a pytest that judged the logic bench again.
+     - minor
+     - Rows corrected; ``divider`` and ``converter_supply`` are corner benches of the
+       signoff configuration; ``make crossings`` runs ``crossings/erdilb_crossings.toml``;
+       the duplicate judge is gone.
+     - ``divider`` rows ``divider_ratio_low`` and ``divider_ratio_high`` at every corner.
+   * - 24
+     - Supply pushing reached -2.2 GHz/V at ff_cold, because the varactor gates sit on
+       VBB, which follows VCC.
+     - minor
+     - The ``pushing`` bench prints the pushing at band code 2 and 0.6 V. A varactor bias
+       set by IREF into a resistor was tried and settled too slowly, so the gates stay
+       on VBB, now through their own feed (VVAR).
+     - ``pushing`` figure ``pushing_ghz_per_v``; the bias is on the pending list.
+

@@ -145,3 +145,116 @@ settled its several-pF sink line in time.
   PMOS mirror on VDIV that charges the sink line with 2.8 times the pin current.
 - The divider's bench now runs from the real bias block. It divides by 128 from 6 to
   11.6 ns after EN, over 36 to 41.5 GHz and 0.2 to 0.6 V a side, at every corner.
+
+Corner supplies ignored in the command benches
+----------------------------------------------
+
+The sweep, lock and chain composed their decks with the corner header first and the
+bench's own ``.param vdd=1.5 vdiv=2.5 vlogic=1.2`` after it, so every corner ran at the
+nominal supplies while the models and temperature changed. The sweep deck at ss_hot held
+``.param vdd=1.5`` after the header's 1.425 V. ``compose`` now drops the header's names
+from the bench's parameters, and every command bench prints and checks its supplies.
+
+Count error blind to the division ratio
+---------------------------------------
+
+The chain took its expected count from DIVOUT itself, so any ratio passed. It now comes
+from the output frequency over 128, and ``divide_ratio`` is a row.
+
+Vce and tail headroom at the corners' own supplies
+--------------------------------------------------
+
+At 1.575 V (ff_cold) the buffer pair reached 1.64 V Vce, and at 1.425 V (ss_hot) the
+buffer tail sat at 0.27 V against a Vdsat of 0.24 V. The buffer bases now take VBUF, a
+resistor step above VBB in the replica. Our probe runs (band code 2, TEST low at ff_cold;
+band code 3, TEST high at ss_hot; schematic) moved the buffer's steady Vce from 1.577 to
+1.520 V and its tail from 0.273 to 0.330 V. The static Vce of power-down was VCC itself,
+1.575 V at ff_cold, so an ``rhigh`` from VCC now holds VBB near 0.75 V in power-down and
+the emitters float up. With the extracted core the enable transient at ff_cold still
+reached 1.616 V on the VCO pair in band code 0 at VTUNE 0, 1.7 ns after EN. There the
+swing had grown to full size within 0.3 ns while the tail node was still 0.3 V below its
+running level and the HBTs had not yet warmed up. Steady state was at most 1.533 V.
+
+- First attempt: each tail gate fed through 1 kohm (0.4 kohm for the larger buffer tail),
+  so that the tail currents rise over about 0.6 ns. The enable peak fell to 1.548 V on the
+  VCO pair and 1.52 V on the buffer, but the start-up at ss_hot grew to 4.83 ns against
+  the 5 ns limit.
+- Second attempt: 0.5 kohm on the VCO tail gate. The enable peak is 1.585 V (VCO pair,
+  ff_cold, band code 0, VTUNE 0, extracted core), under the specification's 1.6 V but over
+  the project's aim of 1.57 V, and the start-up at ss_hot is 4.32 ns. The aim stays on the
+  pending list with that figure.
+
+Varactor bias set by IREF
+-------------------------
+
+To stop the supply pushing we fed the varactor gates from a mirror leg into a resistor
+(VVAR), independent of VCC. At 6 kohm against about 1 pF of gate and coupling
+capacitance it settled with a time constant near 9 ns after EN, and at 0.8 to 0.9 V it let
+the varactor reach inversion at VTUNE = 1.2 V, where the tuning turned over (band code 1,
+ss_hot: 36.87, 37.75 and 36.15 GHz at 0, 0.6 and 1.2 V). A 0.6 mA leg into 1.8 kohm
+would settle faster, but its gate loaded the turnaround line by about 135 fF and slowed
+the start-up. The gates now take VBB through their own feed (VVAR), and their feed
+resistors fell from 10 to 3 kohm so that the gate bias settles in about 1.5 ns.
+
+Tail mirrors off by a third after the tail fingers were widened
+---------------------------------------------------------------
+
+The extraction keeps one device a finger, so the tails went from 5 um to 20 um fingers to
+cut the device count from 323 to 164. The next probe run at tt drew 30.2 mA from VCC
+instead of 22.9 mA, with 8.4 dBm of output and 1.61 V Vce. The bias diodes still had
+5 um fingers, and the narrow-width effect put the 20 um tail fingers about a third above
+their ratio. The diodes are now single 20 um fingers, and the same run drew 22.9 mA.
+
+Extracted core 4.5 % low in frequency
+-------------------------------------
+
+The first extraction ran 37.35 GHz against 39.10 GHz on the schematic (band code 1,
+0.3 V, tt). The wire loads had been under-estimated: 33 fF on each tank node against
+8 fF, 38 fF on each output against 10 fF. The VCO's fixed capacitors went from 12.4 to
+10.9 um and the buffer's from 14.5 to 13.8 um, which puts band code 2 at 0.6 V at
+38.50 GHz at tt on the extracted core.
+
+Time step too small at ff_cold on the extracted core
+-----------------------------------------------------
+
+Two of eight extracted probe runs at ff_cold (band codes 0 and 2, VTUNE 0) stopped at
+4.4 ns with 'timestep too small' in the buffer's cross pair. The same runs passed with
+``rshunt=1e9`` under gear, and with trap. The signoff options now carry ``rshunt=1e9``.
+
+Gear not converged at a 0.5 ps step
+-----------------------------------
+
+Band code 1 at ss_hot and VTUNE 0 read 35.67, 35.92 to 36.17 and 36.40 GHz with gear at
+1, 0.5 and 0.25 ps, and 36.29 and 36.31 GHz with trap at 0.5 and 0.25 ps. Two gear runs
+that differed only in length disagreed by 0.7 %. The method is not changed yet, so every
+frequency figure carries that scatter, and the item is on the pending list.
+
+Thermal drift in the tuning sweep
+---------------------------------
+
+HBT self-heating after EN (about 5 ns) moved the VCO from 37.79 to 37.14 GHz over 6 to
+46 ns in the chain at ss_hot, and in the old sweep VTUNE = 1.2 V read below 1.0 V. The
+sweep now starts with EN high from the operating point.
+
+Converter gates charged with VDIV up and VDDL down
+--------------------------------------------------
+
+With the real bias block, EN and TEST low and VDDL at 0 V, the ``converter_supply`` bench
+gave gate-oxide peaks of 0.635 V at tt and 0.778 V at ss_cold for a 10 ns VDIV ramp, and
+0.16 to 0.28 V still 0.1 us later. The input coupling caps charge the gates through the
+divider's output common mode, and with VDDL down the only way out was the subthreshold
+bias diode. A 100 kohm ``rhigh`` bleed on the diode node, then a second on the tail,
+brought the settled worst case to 0.086 V at ss_cold. No bleed can lower the ramp peak
+itself without loading the 300 MHz bias network, so that transient stays open.
+
+Layout rules met drawing the core
+---------------------------------
+
+- The varactor NWell was 3.41 um tall, and the kit's generated buried layer left slivers
+  against each ntap (NBL.a). The NWell is now under 3 um.
+- Via arrays larger than 3 by 3 need 0.29 um spacing (V1.b1 to V4.b1).
+- The wide emitter strap ran next to the collector Metal3 (M3.f), and the TN strap ran
+  beside the MIM caps (MIM.e, TM1.b). Both were moved.
+- Centred devices fell off the 5 nm grid. Every coordinate is snapped.
+- The flat extraction renames inner nets (``xvco.tail`` becomes ``xvco_tail``), which
+  voided the first start-up run through the drawn core until the probes followed.

@@ -5,10 +5,20 @@ from . import spice, sweep, waves
 
 BENCH = Path("benches/chain.sp")
 COMPILED = Path("build/rtl/counter.vvp")
-WINDOW = (12e-9, 37e-9)
-READ_AT = 49.5e-9
-LOCK = (48e-9, 50e-9)
-POWER = (20e-9, 30e-9)
+RATIO = 128
+ENABLE = 0.5e-9
+START = 4e-9
+REF_FIRST = 9e-9
+REF_PERIOD = 25e-9
+DISABLE = 46e-9
+WATCH = 3e-9
+# The count and the divide ratio are judged against the frequency of the same run, so the
+# 0.7 % that gear loses at 1 ps against 0.5 ps moves neither.
+STEP = 1e-12
+WINDOW = (REF_FIRST, REF_FIRST + REF_PERIOD)
+READ_AT = DISABLE - 0.5e-9
+LOCK = (DISABLE - 2e-9, DISABLE)
+POWER = (REF_FIRST + 5e-9, REF_FIRST + 20e-9)
 SUPPLIES = {"vcc": "vcc", "vdivider": "vdiv", "vlogic": "vddl"}
 BITS = [f"count{bit}" for bit in range(14)]
 PROBES = ["xdut.tank_p", "xdut.tank_n", "outp", "outn", "divout", "ref", "en", "done", "flag", *BITS, *SUPPLIES.values()]
@@ -31,19 +41,24 @@ def power_mw(table, start, stop):
 
 
 def figures(table):
-    """Figures of the whole-circuit run from its table."""
+    """Figures of the whole-circuit run from its table.
+
+    The expected count comes from the output frequency over 128, so a divider at the
+    wrong ratio shows both in the count and in divide_ratio.
+    """
     time = table["time"]
     vco = table["v(xdut.tank_p)"] - table["v(xdut.tank_n)"]
     out = table["v(outp)"] - table["v(outn)"]
     threshold = 0.5 * table["v(vddl)"].mean()
-    found = {"fout_ghz": waves.frequency(time, out, *WINDOW) / 1e9}
-    found["fdiv_mhz"] = waves.frequency(time, table["v(divout)"], *WINDOW, level=threshold) / 1e6
+    fout = waves.frequency(time, out, *WINDOW)
+    fdiv = waves.frequency(time, table["v(divout)"], *WINDOW, level=threshold)
+    found = {"fout_ghz": fout / 1e9, "fdiv_mhz": fdiv / 1e6, "divide_ratio": fout / fdiv}
     found["locked"] = int(waves.phase_drift(time, vco, out, *LOCK) < sweep.LOCK_DEGREES)
     found["power_mw"] = power_mw(table, *POWER)
     reference = waves.crossings(time, table["v(ref)"], threshold)
     if len(reference) < 2:
         raise waves.MeasureError("fewer than two REF edges")
-    expected = found["fdiv_mhz"] * 1e6 * (reference[1] - reference[0])
+    expected = fout / RATIO * (reference[1] - reference[0])
     found["done"] = int(level(table, "done", READ_AT, threshold))
     found["count"] = count_at(table, READ_AT, threshold)
     found["count_expected"] = expected
@@ -64,10 +79,15 @@ def main():
     vce = sweep.hbt_vce(BENCH, cells)
     saves = [f"v({node})" for node in PROBES] + [f"i({source})" for source in SUPPLIES] + sweep.vce_saves(vce)
     control = ["run", "wrdata chain.txt " + " ".join(saves[:len(PROBES) + len(SUPPLIES)]), *sweep.vce_control(vce)]
-    log = spice.run(spice.compose(BENCH, header, cells, saves=saves, control=control, replace={"logic.inc": wrapper}), folder, "chain", minutes=60)
+    timing = {"enable": ENABLE, "disable": DISABLE, "start": START, "ref_first": REF_FIRST, "ref_period": REF_PERIOD,
+              "stop": DISABLE + WATCH, "step": STEP}
+    deck = spice.compose(BENCH, header, cells, {name: f"{value:.4g}" for name, value in timing.items()}, saves, control,
+                         replace={"logic.inc": wrapper})
+    log = spice.run(deck, folder, "chain", minutes=60)
     worst = sweep.worst_vce(log, vce)
 
-    for name, value in figures(waves.read_table(folder / "chain.txt")).items():
+    table = waves.read_table(folder / "chain.txt")
+    for name, value in (spice.supplies(table, header) | figures(table)).items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"vce_max_v = {worst[0]:.4f}")
     print(f"* highest Vce on {worst[1]}")

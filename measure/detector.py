@@ -1,11 +1,13 @@
 import os
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 STEPS_FILE = "detector_steps.txt"
+DECK = Path(__file__).resolve().parents[1] / "benches" / "detector.sp"
 FIRST_DBM = -12.0
-LAST_DBM = 4.0
 STEP_DB = 1.0
 DROP_HIGH_DBM = 0.0
 DROP_LOW_DBM = -6.0
@@ -69,7 +71,26 @@ def sorted_steps(power, value, step_db=STEP_DB):
     return power, value
 
 
-def check_span(power, first_dbm=FIRST_DBM, last_dbm=LAST_DBM, step_db=STEP_DB):
+def deck_span(path=DECK):
+    """(first, last) level in dBm from the deck's first_dbm and last_dbm params, which set its staircase."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DetectorTableError(f"cannot read {path}: {error.strerror}") from error
+    found = {}
+    for name in ("first_dbm", "last_dbm"):
+        values = re.findall(rf"(?im)^\s*\.param\b.*?\b{name}\s*=\s*([-+0-9.eE]+)(?=\s|$)", text)
+        if len(values) != 1:
+            raise DetectorTableError(f"{path}: expected one .param {name}, found {len(values)}")
+        found[name] = float(values[0])
+    if found["first_dbm"] != FIRST_DBM:
+        raise DetectorTableError(f"{path}: the staircase starts at {found['first_dbm']:g} dBm, not {FIRST_DBM:g} dBm")
+    if found["last_dbm"] <= DROP_HIGH_DBM:
+        raise DetectorTableError(f"{path}: the staircase stops at {found['last_dbm']:g} dBm, below the {DROP_HIGH_DBM:g} dBm of the drop")
+    return found["first_dbm"], found["last_dbm"]
+
+
+def check_span(power, first_dbm, last_dbm, step_db=STEP_DB):
     """Raise unless the sorted levels run exactly from first_dbm to last_dbm."""
     expected = int(round((last_dbm - first_dbm) / step_db)) + 1
     if power.size != expected:
@@ -108,11 +129,12 @@ def main():
     try:
         power, value = read_steps(os.path.join(folder, STEPS_FILE))
         sorted_power, _ = sorted_steps(power, value)
-        check_span(sorted_power)
+        check_span(sorted_power, *deck_span())
         falling = falling_steps(power, value)
         drop = drop_mv(power, value)
     except DetectorTableError as error:
         sys.exit(f"detector: {error}")
+    print(f"top_dbm = {sorted_power[-1]:g}")
     print(f"falling_steps = {falling}")
     print(f"drop_0_to_m6_mv = {drop:.3f}")
 

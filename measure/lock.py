@@ -6,7 +6,8 @@ BENCH = Path("benches/lock.sp")
 CENTRE = 38.5e9
 REACH = 2000e6
 RESOLUTION = 250e6
-WINDOW = (6e-9, 8e-9)
+WINDOW = (4e-9, 6e-9)
+STEP = 1e-12
 LOCK_DEGREES = 10.0
 
 
@@ -19,7 +20,10 @@ def follows(table):
 
 
 def edge(locked_at, reach=REACH, resolution=RESOLUTION):
-    """Largest offset up to reach, found by bisection, at which locked_at(offset) still holds."""
+    """Largest offset up to reach, found by bisection, at which locked_at(offset) still holds.
+
+    Reach is tried first, so a buffer that locks everywhere costs one run a side.
+    """
     if not locked_at(0.0):
         return 0.0
     if locked_at(reach):
@@ -33,16 +37,19 @@ def edge(locked_at, reach=REACH, resolution=RESOLUTION):
 
 def main():
     header, cells, folder = spice.environment()
-    amplitudes, results = {}, {}
+    amplitudes, results, supplies = {}, {}, {}
 
     def locked_at(frequency):
         if frequency in results:
             return results[frequency]
         name = f"lock_{frequency / 1e6:.0f}mhz"
-        probes = ["v(drive_p)", "v(drive_n)", "v(outp)", "v(outn)"]
-        deck = spice.compose(BENCH, header, cells, {"fin": f"{frequency:.6g}"}, probes, ["run", f"wrdata {name}.txt " + " ".join(probes)])
+        probes = ["v(drive_p)", "v(drive_n)", "v(outp)", "v(outn)", *spice.SUPPLY_PROBES]
+        settings = {"fin": f"{frequency:.6g}", "stop": f"{WINDOW[1]:.4g}", "step": f"{STEP:.4g}"}
+        deck = spice.compose(BENCH, header, cells, settings, probes, ["run", f"wrdata {name}.txt " + " ".join(probes)])
         spice.run(deck, folder, name)
-        results[frequency], amplitudes[frequency] = follows(waves.read_table(folder / f"{name}.txt"))
+        table = waves.read_table(folder / f"{name}.txt")
+        supplies[frequency] = spice.supplies(table, header)
+        results[frequency], amplitudes[frequency] = follows(table)
         return results[frequency]
 
     below = edge(lambda offset: locked_at(CENTRE - offset))
@@ -50,6 +57,9 @@ def main():
     print(f"below_mhz = {below / 1e6:.0f}")
     print(f"above_mhz = {above / 1e6:.0f}")
     print(f"out_centre_mv = {amplitudes[CENTRE]:.2f}")
+    for name, volts in supplies[CENTRE].items():
+        print(f"{name} = {volts:.4f}")
+    print(f"runs = {len(results)}")
     if REACH in (below, above):
         print(f"* locked out to the search reach of {REACH / 1e6:.0f} MHz on at least one side")
 

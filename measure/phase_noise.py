@@ -49,7 +49,7 @@ def main():
     except (KeyError, ValueError):
         raise waves.MeasureError("SIGNOFF_TEMP is not a temperature") from None
     oscillation = waves.read_table(folder / "oscillation.txt")
-    tank = oscillation["v(xdut.tank_p)"] - oscillation["v(xdut.tank_n)"]
+    tank = oscillation["v(tank_p)"] - oscillation["v(tank_n)"]
     stop = oscillation["time"][-1]
     carrier = waves.frequency(oscillation["time"], tank, SETTLED, stop)
     amplitude = waves.amplitude(oscillation["time"], tank, SETTLED, stop)

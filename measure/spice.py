@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from .waves import MeasureError
 
 FATAL = re.compile(r"(?im)^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
@@ -55,13 +57,35 @@ def printed(log, name):
     return float(values[-1])
 
 
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|\S+)")
+
+
+def header_params(header):
+    """{name: value} of the .param lines of a corner header, by lower-case name."""
+    header = Path(header)
+    if not header.is_file():
+        raise MeasureError(f"{header}: no such header")
+    found = {}
+    for line in header.read_text().splitlines():
+        if re.match(r"(?i)\s*\.param\s", line):
+            found |= {name.lower(): value for name, value in PARAMETER.findall(line.split(None, 1)[1])}
+    if "vdd" not in found:
+        raise MeasureError(f"{header}: sets no vdd")
+    return found
+
+
 def compose(bench, header, cells, params=None, saves=(), control=(), replace=None):
     """A runnable deck from a bench deck: models and cells first, includes made absolute,
-    params appended (the last .param wins), then saves and a control block."""
+    params appended (the last .param wins), then saves and a control block.
+
+    The header's params (vdd and the corner's own) are the corner's supplies. A bench's
+    own copies of them are dropped, because they would win, and a caller may not set one.
+    """
     bench = Path(bench)
+    corner = header_params(header)
     lines = bench.read_text().splitlines()
     deck = [lines[0], f".include {header}", f".include {cells}"]
-    for line in lines[1:]:
+    for number, line in enumerate(lines[1:], start=2):
         match = re.match(r"(?i)\s*\.include\s+['\"]?([^'\"\s]+)", line)
         if match and not Path(match[1]).is_absolute():
             line = f".include {(replace or {}).get(match[1]) or (bench.parent / match[1]).resolve()}"
@@ -69,11 +93,41 @@ def compose(bench, header, cells, params=None, saves=(), control=(), replace=Non
             continue
         if line.strip().lower().startswith(".control"):
             raise MeasureError(f"{bench}: a bench for a command has no control block of its own")
+        if re.match(r"(?i)\s*\.param\s", line):
+            if number < len(lines) and lines[number].lstrip().startswith("+"):
+                raise MeasureError(f"{bench}:{number}: a .param line continued on the next is not read")
+            kept = [f"{name}={value}" for name, value in PARAMETER.findall(line) if name.lower() not in corner]
+            if not kept:
+                continue
+            line = ".param " + " ".join(kept)
         deck.append(line)
     if params:
+        if taken := sorted({name.lower() for name in params} & corner.keys()):
+            raise MeasureError(f"{', '.join(taken)} would override the corner header")
         deck.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
     if saves:
         deck.append(".save " + " ".join(saves))
     deck += [".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(deck) + "\n"
 
+
+SUPPLIES = {"vcc_v": ("v(vcc)", "vdd"), "vdiv_v": ("v(vdiv)", "vdiv"), "vddl_v": ("v(vddl)", "vlogic")}
+SUPPLY_PROBES = [probe for probe, _ in SUPPLIES.values()]
+
+
+def supplies(table, header, tolerance=1e-3):
+    """{vcc_v, vdiv_v, vddl_v}: time means of the supply nodes, each checked against the header's param."""
+    corner = header_params(header)
+    found = {}
+    for name, (probe, param) in SUPPLIES.items():
+        if probe not in table:
+            raise MeasureError(f"the table has no {probe}")
+        time, volts = table["time"], table[probe]
+        found[name] = float(np.trapezoid(volts, time) / (time[-1] - time[0]))
+        try:
+            expected = float(corner[param])
+        except (KeyError, ValueError):
+            raise MeasureError(f"the header gives no number for {param}") from None
+        if abs(found[name] - expected) > tolerance:
+            raise MeasureError(f"{probe} averaged {found[name]:.4f} V, not the corner's {param} of {expected:.4f} V")
+    return found

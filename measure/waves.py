@@ -76,6 +76,23 @@ def amplitude(time, signal, start, stop):
     return 0.5 * (signal.max() - signal.min())
 
 
+def fundamental(time, signal, start, stop, frequency):
+    """Peak amplitude of the component at frequency, from a DFT over the whole cycles that end at stop."""
+    cycles = math.floor((stop - start) * frequency)
+    if cycles < 1:
+        raise MeasureError(f"no whole cycle of {frequency:.4g} Hz from {start:.4g} to {stop:.4g} s")
+    first = stop - cycles / frequency
+    inside = (time > first) & (time < stop)
+    if inside.sum() < 8 * cycles:
+        raise MeasureError(f"{inside.sum()} samples for {cycles} cycles, too few for a DFT")
+
+    # the window's ends are interpolated, so the integral covers exactly whole cycles
+    points = np.concatenate(([first], time[inside], [stop]))
+    values = np.interp(points, time, signal)
+    rotation = np.exp(-2j * np.pi * frequency * points)
+    return float(2 * abs(np.trapezoid(values * rotation, points)) / (stop - first))
+
+
 def power_dbm(peak_volts, ohms=100.0):
     """Power of a sine of this differential peak in a resistor, in dBm."""
     if peak_volts <= 0:

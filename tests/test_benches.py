@@ -19,14 +19,23 @@ def test_lock_edge_limits():
     assert lock.edge(lambda offset: False) == 0.0
 
 
+def test_lock_search_tries_the_reach_first():
+    tried = []
+    lock.edge(lambda offset: tried.append(offset) or offset <= 1730e6)
+    assert tried == [0.0, 2000e6, 1000e6, 1500e6, 1750e6]
+    tried.clear()
+    assert lock.edge(lambda offset: tried.append(offset) or True) == lock.REACH
+    assert tried == [0.0, 2000e6]
+
+
 # WHOLE CIRCUIT
 
 def counter_table(count, done=True):
-    time = np.linspace(0, 50e-9, 501)
+    time = np.linspace(0, chain.DISABLE + chain.WATCH, 501)
     table = {"time": time}
     for bit in range(14):
         table[f"v(count{bit})"] = np.full_like(time, 1.2 if count >> bit & 1 else 0.0)
-    table["v(done)"] = np.where(time > 40e-9, 1.2 if done else 0.0, 0.0)
+    table["v(done)"] = np.where(time > chain.READ_AT - 3e-9, 1.2 if done else 0.0, 0.0)
     return table
 
 
@@ -123,15 +132,16 @@ def test_vce_saves_each_node_once():
     assert sweep.vce_control(vce) == ["let vce_0 = vecmax(v(a)-v(b))", "print vce_0", "let vce_1 = vecmax(v(a)-v(c))", "print vce_1"]
 
 
-def stair_table(frequencies, amplitude=0.5, output=0.4472, slip=0.0):
-    """VCO and buffer sines whose frequency steps at each stair's end; slip adds a beat to the output."""
+def stair_table(frequencies, amplitude=0.5, output=0.4472, slip=0.0, third=0.0):
+    """VCO and buffer sines whose frequency steps at each stair's end; slip adds a beat to the output
+    and third a third harmonic."""
     time = np.arange(0, sweep.FIRST + 6 * sweep.STAIR, 0.25e-12)
     ends = sweep.FIRST + sweep.STAIR * np.arange(7)
     frequency = np.array(frequencies)[np.minimum(np.searchsorted(ends, time), 6)]
     phase = 2 * np.pi * np.cumsum(frequency) * 0.25e-12
     tune = 0.2 * np.minimum(np.searchsorted(ends, time), 6)
     vco = amplitude * np.sin(phase)
-    out = output * np.sin(phase + 1.0 + 2 * np.pi * slip * time)
+    out = output * np.sin(phase + 1.0 + 2 * np.pi * slip * time) + third * np.sin(3 * phase)
     return {"time": time, "v(xdut.tank_p)": vco / 2, "v(xdut.tank_n)": -vco / 2, "v(outp)": out / 2, "v(outn)": -out / 2, "v(vtune)": tune}
 
 
@@ -145,21 +155,27 @@ def test_stairs_known_answers():
     assert all(row["drift_deg"] < 1 for row in rows)
 
 
+def test_stairs_power_is_the_fundamental():
+    rows = sweep.stairs(stair_table([38.5e9] * 7, output=0.8944, third=0.15))
+    assert all(row["pout_dbm"] == pytest.approx(6.02, abs=0.02) for row in rows)
+
+
 def test_stairs_see_a_beating_output():
     rows = sweep.stairs(stair_table([38.5e9] * 7, slip=100e6))
-    # 100 MHz of beat over a 2 ns window slips 0.2 cycle
-    assert all(row["drift_deg"] == pytest.approx(72, rel=0.1) for row in rows)
+    # 100 MHz of beat slips 0.1 cycle a ns of the window
+    assert all(row["drift_deg"] == pytest.approx(36 * sweep.MEASURE / 1e-9, rel=0.1) for row in rows)
 
 
-def chain_table(count, done=True, carrier=38.5e9):
-    time = np.arange(0, 54e-9, 0.5e-12)
+def chain_table(count, done=True, carrier=38.5e9, ratio=128):
+    time = np.arange(0, chain.DISABLE + chain.WATCH, 0.5e-12)
     table = counter_table(count, done)
     table = {name: np.interp(time, table["time"], values) for name, values in table.items() if name != "time"} | {"time": time}
     vco = 0.8 * np.sin(2 * np.pi * carrier * time)
     table |= {"v(xdut.tank_p)": vco / 2, "v(xdut.tank_n)": -vco / 2, "v(outp)": 0.4 * np.sin(2 * np.pi * carrier * time + 1),
               "v(outn)": -0.4 * np.sin(2 * np.pi * carrier * time + 1)}
-    table["v(divout)"] = np.where(np.sin(2 * np.pi * carrier / 128 * time) > 0, 1.2, 0.0)
-    table["v(ref)"] = np.where(((time - 12e-9) % 25e-9 < 12.5e-9) & (time > 12e-9), 1.2, 0.0)
+    table["v(divout)"] = np.where(np.sin(2 * np.pi * carrier / ratio * time) > 0, 1.2, 0.0)
+    ref = (time - chain.REF_FIRST) % chain.REF_PERIOD < chain.REF_PERIOD / 2
+    table["v(ref)"] = np.where(ref & (time > chain.REF_FIRST), 1.2, 0.0)
     for source, node in chain.SUPPLIES.items():
         table[f"v({node})"] = np.full_like(time, 1.2 if node == "vddl" else 1.5)
         table[f"i({source})"] = np.full_like(time, -0.01)
@@ -170,11 +186,123 @@ def test_chain_figures_known_answers():
     found = chain.figures(chain_table(8))
     assert found["fout_ghz"] == pytest.approx(38.5, rel=1e-4)
     assert found["fdiv_mhz"] == pytest.approx(38.5e3 / 128, rel=1e-3)
+    assert found["divide_ratio"] == pytest.approx(128, rel=1e-4)
     # 300.8 MHz over one 25 ns period of REF is 7.52 counts
     assert found["count_expected"] == pytest.approx(7.52, abs=0.01)
     assert found["count_error"] == pytest.approx(0.48, abs=0.01)
     assert found["locked"] == 1 and found["done"] == 1
 
 
+def test_chain_count_follows_the_carrier_not_divout():
+    # a divider at /64 counts twice as fast, and both figures must show it
+    found = chain.figures(chain_table(15, ratio=64))
+    assert found["count_expected"] == pytest.approx(7.52, abs=0.01)
+    assert found["count_error"] > 1
+    assert found["divide_ratio"] == pytest.approx(64, rel=1e-3)
+
+
+@pytest.mark.parametrize("ratio", [34, 256])
+def test_chain_wrong_ratio_leaves_the_limits(ratio):
+    found = chain.figures(chain_table(8, ratio=ratio))
+    assert abs(found["divide_ratio"] / 128 - 1) > 0.001
+
+
 def test_chain_without_done_has_no_count_error():
     assert math.isnan(chain.figures(chain_table(8, done=False))["count_error"])
+
+
+def test_chain_needs_two_ref_edges():
+    table = chain_table(8)
+    table["v(ref)"] = np.zeros_like(table["time"])
+    with pytest.raises(waves.MeasureError):
+        chain.figures(table)
+
+
+# TAILS
+
+SCHEMATIC = """
+.subckt vco TP TN GTAIL VSS
+xq1 TP base_p tail VSS npn13G2 Nx=4
+xq2 TN base_n tail VSS npn13G2 Nx=4
+xmt tail GTAIL VSS VSS sg13_lv_nmos w=245u l=0.3u ng=49 ad=66p as=66p pd=294u ps=294u
+xmv1 VSS gate_p VSS VSS sg13_lv_pmos w=24u l=0.5u ng=24 ad=5.5p as=5.5p pd=53u ps=53u
+.ends vco
+.subckt core TP TN GVCO VSS
+xvco TP TN GVCO VSS vco
+.ends core
+.subckt erdilb TP TN GVCO VSS
+xcore TP TN GVCO VSS core
+.ends erdilb
+"""
+
+EXTRACTED = """
+.subckt core TP TN GVCO VSS
+x3 TP xvco_base_p xvco_tail VSS npn13G2 nx=4
+x4 TN xvco_base_n xvco_tail VSS npn13G2 nx=4
+x17 xvco_tail GVCO VSS VSS sg13_lv_nmos w=122.5u l=0.3u ng=24
+x18 VSS GVCO xvco_tail VSS sg13_lv_nmos w=122.5u l=0.3u ng=25
+.ends core
+.subckt erdilb TP TN GVCO VSS
+xcore TP TN GVCO VSS core
+.ends erdilb
+"""
+
+TOP = ["xdut tp tn gvco 0 erdilb"]
+
+
+def test_tail_found_in_the_schematic():
+    assert sweep.tail_net(SCHEMATIC, TOP, "xdut.xcore.xvco.tail") == ("xdut.xcore.xvco.tail", ["n.xdut.xcore.xvco.xmt.nsg13_lv_nmos"])
+
+
+def test_tail_found_in_a_flat_extraction():
+    net, devices = sweep.tail_net(EXTRACTED, TOP, "xdut.xcore.xvco.tail")
+    assert net == "xdut.xcore.xvco_tail"
+    assert devices == ["n.xdut.xcore.x17.nsg13_lv_nmos", "n.xdut.xcore.x18.nsg13_lv_nmos"]
+
+
+@pytest.mark.parametrize("path", ["xdut.xcore.xvco.tailx", "xdut.xcore.xbuffer.tail", "xdut.xcore.xvco.base_p"])
+def test_tail_not_found_fails(path):
+    with pytest.raises(waves.MeasureError):
+        sweep.tail_net(SCHEMATIC, TOP, path)
+
+
+def tail_table(margins, current=5e-3, devices=("n.a", "n.b")):
+    time = np.linspace(0, 10e-9, 201)
+    table = {"time": time, "v(tail)": np.full_like(time, 0.3)}
+    for device, margin in zip(devices, margins):
+        table[f"@{device}[ids]"] = np.full_like(time, current / len(devices))
+        table[f"@{device}[vds]"] = 0.3 + 0.01 * np.sin(2 * np.pi * 77e9 * time)
+        table[f"@{device}[vdss]"] = np.full_like(time, 0.3 - 0.05 - margin)
+    return table
+
+
+@pytest.mark.parametrize("margins", [(0.02, 0.04), (0.04, 0.02)])
+def test_tail_figures_take_the_worst_device(margins):
+    found = sweep.tail_figures(tail_table(margins), {"vco": ("tail", ["n.a", "n.b"])}, 2e-9, 8e-9)
+    assert found["vco_tail_v"] == pytest.approx(0.3)
+    assert found["vco_tail_ma"] == pytest.approx(5.0)
+    assert found["vco_margin_mv"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_tail_figures_see_triode():
+    found = sweep.tail_figures(tail_table((-0.1,)), {"vco": ("tail", ["n.a"])}, 2e-9, 8e-9)
+    assert found["vco_margin_mv"] == pytest.approx(-100.0, abs=0.5)
+
+
+def test_tail_figures_need_every_column():
+    table = tail_table((0.02, 0.04))
+    del table["@n.b[vdss]"]
+    with pytest.raises(waves.MeasureError):
+        sweep.tail_figures(table, {"vco": ("tail", ["n.a", "n.b"])}, 2e-9, 8e-9)
+
+
+def margin_points(first, second):
+    rows = []
+    for band, margin in ((0, first), (1, second)):
+        rows.append({"band": band, "test": 1, "vtune": 0.4} | {f"{name}_margin_mv": 80.0 for name in sweep.TAILS} | {"cross_margin_mv": margin})
+    return rows
+
+
+def test_least_margin_in_both_orders():
+    assert sweep.least_margin(margin_points(30.0, 12.0)) == (12.0, "cross tail, band 1, TEST 1, VTUNE 0.40 V")
+    assert sweep.least_margin(margin_points(12.0, 30.0)) == (12.0, "cross tail, band 0, TEST 1, VTUNE 0.40 V")

@@ -4,7 +4,8 @@ import pytest
 from measure import detector
 from measure.detector import DetectorTableError, drop_mv, falling_steps, read_steps
 
-POWER = np.arange(-12.0, 5.0)
+FIRST_DBM, LAST_DBM = detector.deck_span()
+POWER = np.arange(FIRST_DBM, LAST_DBM + 1)
 
 
 def ramp(power):
@@ -39,7 +40,7 @@ def test_drop_catches_factor_of_two():
 def test_falling_output_gives_negative_drop():
     value = -ramp(POWER)
     assert drop_mv(POWER, value) == pytest.approx(-RAMP_DROP_MV, rel=1e-9)
-    assert falling_steps(POWER, value) == 16
+    assert falling_steps(POWER, value) == POWER.size - 1
 
 
 def test_one_dip_counts_once():
@@ -140,8 +141,9 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     detector.main()
     lines = capsys.readouterr().out.splitlines()
-    assert lines[0] == "falling_steps = 0"
-    name, number = lines[1].split(" = ")
+    assert lines[0] == f"top_dbm = {LAST_DBM:g}"
+    assert lines[1] == "falling_steps = 0"
+    name, number = lines[2].split(" = ")
     assert name == "drop_0_to_m6_mv"
     assert float(number) == pytest.approx(RAMP_DROP_MV, abs=1e-3)
 
@@ -149,9 +151,10 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize(
     "power",
     [
-        POWER[:-1],          # short of +4 dBm
+        POWER[:-1],          # short of the top level
         POWER[1:],           # short of -12 dBm
-        np.arange(-12.0, 9.0, 2.0),
+        np.arange(FIRST_DBM, LAST_DBM + 1, 2.0),
+        np.arange(FIRST_DBM, LAST_DBM + 2),
     ],
 )
 def test_main_rejects_wrong_span(tmp_path, monkeypatch, power):
@@ -160,6 +163,36 @@ def test_main_rejects_wrong_span(tmp_path, monkeypatch, power):
     with pytest.raises(SystemExit) as stop:
         detector.main()
     assert stop.value.code != 0
+
+
+def test_deck_reaches_past_the_buffer():
+    # the buffer reaches about 6.9 dBm at ff_cold, and the staircase must end 1 dB above
+    assert FIRST_DBM == -12.0
+    assert LAST_DBM >= 7.9
+
+
+def write_deck(folder, text):
+    path = folder / "detector.sp"
+    path.write_text(f"a detector bench\n{text}\n.end\n")
+    return path
+
+
+def test_deck_span_known_answer(tmp_path):
+    path = write_deck(tmp_path, ".param fin=38.5e9\n.param first_dbm=-12 last_dbm=9 dwell=3n")
+    assert detector.deck_span(path) == (-12.0, 9.0)
+
+
+@pytest.mark.parametrize("text", ["", ".param first_dbm=-12", ".param last_dbm=8", ".param first_dbm=-10 last_dbm=8",
+                                  ".param first_dbm=-12 last_dbm=8\n.param last_dbm=6", ".param first_dbm=-12 last_dbm=-1",
+                                  ".param first_dbm=-12 last_dbm={top}"])
+def test_deck_span_garbled_fails(tmp_path, text):
+    with pytest.raises(DetectorTableError):
+        detector.deck_span(write_deck(tmp_path, text))
+
+
+def test_deck_span_missing_deck_fails(tmp_path):
+    with pytest.raises(DetectorTableError):
+        detector.deck_span(tmp_path / "absent.sp")
 
 
 def test_main_fails_without_file(tmp_path, monkeypatch):

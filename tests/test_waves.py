@@ -42,6 +42,25 @@ def test_amplitude_and_power():
     assert waves.power_dbm(2 * amplitude) == pytest.approx(6.02, abs=0.03)
 
 
+def test_fundamental_ignores_harmonics_and_offset():
+    rng = np.random.default_rng(5)
+    time = np.sort(np.concatenate(([0.0, 2e-9], rng.uniform(0, 2e-9, 4000))))
+    omega = 2 * np.pi * 38.5e9
+    signal = 0.3 + 0.45 * np.sin(omega * time + 0.4) + 0.09 * np.sin(3 * omega * time + 1.1) + 0.05 * np.cos(2 * omega * time)
+    assert waves.fundamental(time, signal, 0.1e-9, 1.9e-9, 38.5e9) == pytest.approx(0.45, rel=2e-3)
+    assert waves.fundamental(time, 2 * signal, 0.1e-9, 1.9e-9, 38.5e9) == pytest.approx(0.90, rel=2e-3)
+    # half the peak-to-peak is moved by the harmonics
+    assert abs(waves.amplitude(time, signal, 0.1e-9, 1.9e-9) - 0.45) > 0.01
+
+
+def test_fundamental_needs_whole_cycles_and_samples():
+    time, signal = sine(38.5e9)
+    with pytest.raises(waves.MeasureError):
+        waves.fundamental(time, signal, 1.0e-9, 1.02e-9, 38.5e9)
+    with pytest.raises(waves.MeasureError):
+        waves.fundamental(time[::40], signal[::40], 0.1e-9, 1.9e-9, 38.5e9)
+
+
 def test_phase_drift_locked_and_slipping():
     time, drive = sine(38.5e9)
     _, locked = sine(38.5e9, phase=1.0)

@@ -24,20 +24,32 @@ not the buffer would oscillate on its own.
  | band bank, tail  |            | pair, tails       |    v             v
  +--^---------------+            +---^---------------+  detector     divider /128 --> converter --> counter (RTL)
     | lines: 70 pH VCO line, 80 pH buffer line, lumped   DET DETREF                     DIVOUT      COUNT FLAG DONE
- +--+---------------------------------------------+
- | bias: IREF mirror, VBB replica, EN and TEST    |---- tails and legs to every block
- +------------------------------------------------+
+ +--+------------------------------------------------+
+ | bias: IREF mirror, VBB/VBUF replica, EN and TEST  |---- tails and legs to every block
+ +---------------------------------------------------+
 ```
 
-The core (cells `vco` and `buffer`, joined in `cells/core.sp`) is the part that will be
-drawn. The tank lines stay lumped in `cells/lines.sp`, and `cells/erdilb.sp` joins every
-block with the pins below.
+The core (cells `vco` and `buffer`, joined in `cells/core.sp`) is drawn by
+`layout/core.py` from the kit's PCells and extracted by `signoff` (capacitance only). The
+tank lines stay lumped in `cells/lines.sp`, and `cells/erdilb.sp` joins every block with
+the pins below.
+
+The bias block feeds three levels from one resistive replica on VCC. VBB biases the VCO
+and cross-pair bases, VBUF (one resistor step higher) the buffer's common-emitter bases,
+which keeps the buffer tail in saturation at 1.425 V and its Vce down at 1.575 V, and VVAR
+the varactor gates through a feed of their own. In power-down a high-value resistor holds
+VBB near 0.75 V, so that the emitters float up and no HBT sees the full VCC. Each tail gate
+is fed through a resistor, so that the swing does not overshoot at enable.
+
+![core layout](doc/core_layout.png)
+
+The picture is made by `make core-png` from the GDS that `make gds` writes into build/.
 
 ## Pins
 
 | pin | direction | level | function |
 |---|---|---|---|
-| OUTP, OUTN | out | VCC +/- 0.55 V | LO output, 100 ohm differential |
+| OUTP, OUTN | out | VCC +/- 0.6 V | LO output, 100 ohm differential |
 | VTUNE | in | 0 to 1.2 V | fine tuning, frequency rises with VTUNE |
 | BAND0, BAND1 | in | VDDL CMOS | band bank, code 0 is the highest band |
 | EN | in | VDDL CMOS | low is power-down |
@@ -103,16 +115,21 @@ simulation is the whole circuit at ff_cold, about 12 minutes of one core.
 ## Running
 
 The project needs ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus
-Verilog, Yosys, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off
-command `signoff`, which judges every row of the specification. Only a run whose last
-line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
-pending list in `signoff/pending`.
+Verilog, Yosys, KLayout with its Python module, Magic and Netgen, Python 3 with numpy,
+scipy, matplotlib and pytest, and the sign-off command `signoff`, which judges every row
+of the specification and runs DRC, LVS and extraction of the drawn core. Only a run whose
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
+the pending list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make sim` | the whole circuit with the counter at typical, printing its figures |
 | `make bench BENCH=sweep CORNER=ss_hot` | one bench at one corner |
-| `make test` | the measurement and RTL tests |
-| `make check` | the tests, then `signoff run` on `signoff/erdilb.toml` (the CI command) |
+| `make test` | the measurement tests |
+| `make gds` | the core's GDS in build/gds |
+| `make core-png` | the picture of the core's layout in doc/ |
+| `make check` | the tests, the GDS, then `signoff run` on `signoff/core.toml` and `signoff/erdilb.toml` (the CI command) |
+| `make crossings` | the short benches at the crossing corners, outside CI |
 
-`.ci/run` installs what the project uses and runs `make check`.
+`.ci/run` installs what the project uses, runs `make check` and prints its CPU time and
+wall time.
