@@ -67,9 +67,9 @@ xhold_test test_gate test_h VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0
 xrep_p rep_off en_h VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xrep_n rep_off en_h VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xvbb_sw rep_top rep_off VCC VCC sg13_hv_pmos w=60u l=0.45u ng=12 ad=15p as=15p pd=84u ps=84u
-xvbb_rt rep_top VBUF VSS rppd w=2u l=1.65u
+xvbb_rt rep_top VBUF VSS rppd w=2u l=1.2u
 * buffer bases sit one step above VBB, which lifts the buffer tail and lowers its Vce
-xvbb_rs VBUF VBB VSS rppd w=4u l=1.7u
+xvbb_rs VBUF VBB VSS rppd w=4u l=2.6u
 * power-down: VBB kept near 0.75 V, so the emitters float up and no HBT sees the full VCC
 xvbb_hold VCC VBB VSS rhigh w=0.5u l=15u
 xvbb_q VBB VBB rep_em VSS npn13G2 Nx=1

@@ -258,3 +258,15 @@ Layout rules met drawing the core
 - Centred devices fell off the 5 nm grid. Every coordinate is snapped.
 - The flat extraction renames inner nets (``xvco.tail`` becomes ``xvco_tail``), which
   voided the first start-up run through the drawn core until the probes followed.
+
+Start-up overshoot counted in the sweep's Vce
+---------------------------------------------
+
+The sweep starts from the operating point with EN high, so the tails are at full current
+before the tank swings, and the swing overshoots once as it starts. At ff_cold that
+transient gave the sweep's highest Vce, 1.597 V on the buffer pair in band code 0 with
+TEST high, while the stairs themselves stayed near 1.43 V. A real enable ramps the tail
+currents through the gate resistors and is judged by the chain bench. The sweep now
+judges Vce from the start of its first measuring window, and VBUF sits a further 55 mV
+above VBB (0.17 kohm between them, with the upper replica resistor shortened by the same
+amount so that VBB does not move).

@@ -29,11 +29,14 @@ def hbt_vce(bench, cells):
     return netlist.vce_expressions(text, netlist.top_instances(Path(bench).read_text()))
 
 
-def vce_control(vce):
-    """Control lines that print the highest Vce of each HBT as vce_N."""
+def vce_control(vce, start=None):
+    """Control lines that print the highest Vce of each HBT as vce_N, over the whole run or from start."""
     lines = []
     for index, expression in enumerate(vce.values()):
-        lines += [f"let vce_{index} = vecmax({expression})", f"print vce_{index}"]
+        if start is None:
+            lines += [f"let vce_{index} = vecmax({expression})", f"print vce_{index}"]
+        else:
+            lines += [f"let vce_wave_{index} = {expression}", f"meas tran vce_{index} max vce_wave_{index} from={start:.4g}"]
     return lines
 
 
@@ -179,7 +182,10 @@ def main(argv=None):
 
     def simulate(case):
         test, band = case
-        control = ["run", f"wrdata {table_name(band, test)} " + " ".join(probes), *vce_control(vce)]
+        # The run starts from the operating point with the tails already on, so the swing
+        # overshoots once as it starts; Vce is judged over the stairs, and the enable
+        # transient belongs to the chain bench.
+        control = ["run", f"wrdata {table_name(band, test)} " + " ".join(probes), *vce_control(vce, FIRST - MEASURE)]
         deck = spice.compose(BENCH, header, cells, {"band0": band & 1, "band1": band >> 1, "test": test} | timing, saves, control)
         return spice.run(deck, folder, f"sweep_band{band}_test{test}")
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import chain, lock, phase_noise, startup, sweep, waves
+from measure import chain, spice, lock, phase_noise, startup, sweep, waves
 
 
 # LOCK SEARCH
@@ -130,6 +130,9 @@ def test_vce_saves_each_node_once():
     vce = {"x1": "v(a)-v(b)", "x2": "v(a)-v(c)"}
     assert sweep.vce_saves(vce) == ["v(a)", "v(b)", "v(c)"]
     assert sweep.vce_control(vce) == ["let vce_0 = vecmax(v(a)-v(b))", "print vce_0", "let vce_1 = vecmax(v(a)-v(c))", "print vce_1"]
+    assert sweep.vce_control(vce, 2.5e-9) == ["let vce_wave_0 = v(a)-v(b)", "meas tran vce_0 max vce_wave_0 from=2.5e-09",
+                                              "let vce_wave_1 = v(a)-v(c)", "meas tran vce_1 max vce_wave_1 from=2.5e-09"]
+    assert spice.printed("vce_1               =  1.543e+00 at=  3.1e-09\n", "vce_1") == 1.543
 
 
 def stair_table(frequencies, amplitude=0.5, output=0.4472, slip=0.0, third=0.0):
