@@ -4,7 +4,7 @@ erdilb converter with VDIV up and VDDL down, highest voltage across a thin gate 
 
 * SUPPLIES AND BENCH CURRENT
 * VCC steady, VDIV ramped from ground after the operating point, VDDL held at ground
-vvcc vcc 0 {vdd}
+vvcc vcc 0 pwl(0 0 1n {vdd})
 vvdiv vdiv 0 pwl(0 0 {start} 0 {start + ramp} {vdiv})
 vvddl vddl 0 0
 iref vcc iref 50u
@@ -32,9 +32,9 @@ xln lout out 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1
 xlw out 0 cparasitic c=8f
 xld out 0 cparasitic c=50f
 
-* the replica is off in power-down and VBB floats, which stops the cold operating point without a hint
-.nodeset v(vbb)=0 v(vbuf)=0 v(xbias.rep_top)=0 v(xbias.rep_em)=0
-.tran 10p {start + ramp + 1u} 0 {ramp / 50}
+* Every supply starts from zero and VCC rises first, so the run needs no operating point.
+* The cold one did not converge with the replica off in power-down.
+.tran 10p {start + ramp + 1u} 0 {ramp / 50} uic
 
 .control
 define larger(a, b) (a + b + abs(a - b)) / 2

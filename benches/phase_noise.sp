@@ -53,11 +53,11 @@ wrdata oscillation.txt v(tank_p) v(tank_n)
 * resistance and Q, and the pair adds its noise without its negative resistance.
 alter c.xvco.xcc1.c1 capacitance=1e-18
 alter c.xvco.xcc2.c1 capacitance=1e-18
-ac lin 801 30e9 46e9
+ac lin 1601 20e9 60e9
 let impedance = mag(v(tank_p) - v(tank_n))
 wrdata impedance.txt impedance
 save all
-noise v(tank_p, tank_n) iprobe lin 801 30e9 46e9
+noise v(tank_p, tank_n) iprobe lin 1601 20e9 60e9
 setplot noise1
 wrdata noise.txt onoise_spectrum
 .endc
