@@ -270,3 +270,12 @@ currents through the gate resistors and is judged by the chain bench. The sweep 
 judges Vce from the start of its first measuring window, and VBUF sits a further 55 mV
 above VBB (0.17 kohm between them, with the upper replica resistor shortened by the same
 amount so that VBB does not move).
+
+Supply-order bench without an operating point at the cold corners
+------------------------------------------------------------------
+
+Once VBB was held up in power-down, the ``converter_supply`` bench stopped at ss_cold and
+ff_cold with 'timestep too small' in its operating point, with or without node hints. The
+bench now starts every supply from zero, VCC first over 1 ns, and needs no operating
+point. It then gave 0.013 V (tt), 0.076 V (ss_cold) and 0.035 V (ff_cold) across the
+converter's thin gate oxides with VDIV up and VDDL at 0 V.
