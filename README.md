@@ -139,7 +139,9 @@ Notes on these figures:
   d_cosim and draws nothing. Its budget is about 1 mA at 1.2 V.
 
 The `.ci/run` of commit 43f0cc9 took 2729 s on 8 cores (with the crossing run beside it
-for part of the time) and 307 CPU-minutes. That is over the
+for part of the time) and 307 CPU-minutes. The `.ci/run` of commit e23ada3, which changed
+only the documents and the pending list, took 2420 s on 8 cores alone and 314 CPU-minutes,
+with the same verdicts. That is over the
 150 CPU-minutes within which a 2-core machine would finish inside CI's 120 minutes, and it
 stands on the pending list. The sweep (eight runs of 12.5 ns a corner at 0.5 ps with the
 extracted core) and the samples of the lock and detector benches take most of it.
