@@ -45,6 +45,8 @@ cdetref detref 0 20f
 * 2 uA rms in 10 ps steps: the tank's 8.7 pA/rtHz from .noise over 50 GHz
 ikick xdut.tank_p xdut.tank_n trrandom(2 10p 0 2u 0)
 
-.options method=gear
+* Trap at 1 ps reads the carrier 0.8 % higher than gear, within 0.2 % of the sweep's
+* stairs, and reltol 1e-3 moves it 0.01 % at 0.85 of the cost.
+.options method=trap reltol=1e-3
 .tran {step} {stop} 0 {step}
 .end

@@ -24,7 +24,7 @@ rsn vcc inn 50
 * BIAS, DIVIDER AND CONVERTER
 xbias iref en test vbb vbuf vvar gate_vco gate_buf gate_cross bias_det ibias vcc 0 bias
 xdiv inp inn divp divn ibias vdiv 0 divider
-xconv divp divn out en test vddl 0 converter
+xconv divp divn out en test vddl vcc 0 converter
 
 * LOAD
 xlp lout out vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u

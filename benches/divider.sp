@@ -27,7 +27,7 @@ rsn srcn inn 50
 * BIAS, DIVIDER AND CONVERTER
 xbias iref en test vbb vbuf vvar gate_vco gate_buf gate_cross bias_det ibias vcc 0 bias
 xdiv inp inn divp divn ibias vdiv 0 divider
-xconv divp divn out en test vddl 0 converter
+xconv divp divn out en test vddl vcc 0 converter
 
 * LOAD
 * counter clock pin and the DIVOUT route

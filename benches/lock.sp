@@ -28,10 +28,14 @@ xlines open_p open_n outp outn vcc lines
 rload outp outn 100
 xdetector outp outn det detref bias_det vcc 0 detector
 xdivider outp outn div_p div_n bias_div vdiv 0 divider
-xconverter div_p div_n divout en test vddl 0 converter
+xconverter div_p div_n divout en test vddl vcc 0 converter
 cdivout divout 0 50f
 cdet det 0 20f
 cdetref detref 0 20f
+
+* WIRE LOADS
+* the buffer's wire capacitance in the extracted core, written by measure.lock
+.include wire_loads.inc
 
 .options method=gear
 .tran {step} {stop} 0 {step}

@@ -29,7 +29,7 @@ xbuffer tank_p tank_n outp outn vbb vbuf gate_buf gate_cross 0 buffer
 xlines tank_p tank_n outp outn vcc lines
 xdetector outp outn det detref bias_det vcc 0 detector
 xdivider outp outn div_p div_n bias_div vdiv 0 divider
-xconverter div_p div_n divout en test vddl 0 converter
+xconverter div_p div_n divout en test vddl vcc 0 converter
 rload outp outn 100
 cdivout divout 0 50f
 cdet det 0 20f

@@ -1,5 +1,4 @@
 erdilb buffer ring-down, stability of the regenerative load
-.param vdd=1.5 vdiv=2.5 vlogic=1.2
 .param kick_at=50p
 * 0.5 mA for 4 ps starts the ring near 6 mV differential. A quarter of it and four times it gave
 * the same decay at ff_cold, so the cross pair stays linear.
@@ -28,7 +27,7 @@ xlines open_p open_n outp outn vcc lines
 rload outp outn 100
 xdetector outp outn det detref bias_det vcc 0 detector
 xdivider outp outn div_p div_n bias_div vdiv 0 divider
-xconverter div_p div_n divout en test vddl 0 converter
+xconverter div_p div_n divout en test vddl vcc 0 converter
 cdivout divout 0 50f
 cdet det 0 20f
 cdetref detref 0 20f
@@ -45,10 +44,14 @@ xlines_passive passive_open_p passive_open_n passive_outp passive_outn vcc lines
 rload_passive passive_outp passive_outn 100
 xdetector_passive passive_outp passive_outn passive_det passive_detref passive_bias_det vcc 0 detector
 xdivider_passive passive_outp passive_outn passive_div_p passive_div_n passive_bias_div vdiv 0 divider
-xconverter_passive passive_div_p passive_div_n passive_divout en test vddl 0 converter
+xconverter_passive passive_div_p passive_div_n passive_divout en test vddl vcc 0 converter
 cdivout_passive passive_divout 0 50f
 cdet_passive passive_det 0 20f
 cdetref_passive passive_detref 0 20f
+
+* WIRE LOADS
+* the buffer's wire capacitance in the extracted core on both copies, written by measure.ringdown
+.include wire_loads.inc
 
 * KICK
 * one short current pulse across each tank once the bias has settled; the marker shows when
@@ -57,16 +60,5 @@ ikick_passive passive_outp passive_outn pulse(0 {kick} {kick_at} 1p 1p 2p 1)
 vmarker marker 0 pulse(0 1 {kick_at} 1p 1p 2p 1)
 rmarker marker 0 1k
 
-.save v(outp) v(outn) v(passive_outp) v(passive_outn) v(marker) v(vcc) v(vdiv) v(vddl)
 .tran 0.25p 650p 0 0.25p
-
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata ringdown.txt v(outp) v(outn) v(passive_outp) v(passive_outn) v(marker)
-meas tran vcc_v avg v(vcc) from=0 to=650p
-meas tran vdiv_v avg v(vdiv) from=0 to=650p
-meas tran vddl_v avg v(vddl) from=0 to=650p
-.endc
 .end

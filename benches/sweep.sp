@@ -40,6 +40,8 @@ cdetref detref 0 20f
 * 2 uA rms in 10 ps steps: the tank's 8.7 pA/rtHz from .noise over 50 GHz
 ikick xdut.tank_p xdut.tank_n trrandom(2 10p 0 2u 0)
 
-.options method=gear reltol=1e-4
+* Trap at 1 ps costs 0.6 of gear at 0.5 ps, and both read the same frequency within 0.05 %.
+* reltol 1e-3 moves the frequency 0.02 % against 1e-4.
+.options method=trap reltol=1e-3
 .tran {step} {first+6*stair} 0 {step}
 .end

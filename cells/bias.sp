@@ -32,9 +32,10 @@ xturn_off turn en_h VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=
 xleg_v gvco_diode turn VCC VCC sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.6p as=4.6p pd=26u ps=26u
 xdio_v gvco_diode gvco_diode VSS VSS sg13_lv_nmos w=20u l=0.3u ng=1 ad=5.4p as=5.4p pd=40.6u ps=40.6u
 * Each tail gate is fed through a resistor, so that its current rises over a few tenths
-* of a nanosecond (0.5 kohm into the 0.6 pF VCO tail gate). The swing then no longer overshoots
+* of a nanosecond (0.35 kohm into the 0.6 pF VCO tail gate). The swing then no longer overshoots
 * at enable before the tail node has risen with it, which lifted Vce to 1.616 V at ff_cold.
-xrc_v gvco_diode GVCO VSS rppd w=2u l=3.8u
+* More resistance slows the start-up, about 1 ns at ss_hot for each 0.5 kohm.
+xrc_v gvco_diode GVCO VSS rppd w=2u l=2.6u
 xoff_v GVCO en_b VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=2p as=2p pd=12u ps=12u
 xleg_b gbuf_diode turn VCC VCC sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.6p as=4.6p pd=26u ps=26u
 xdio_b gbuf_diode gbuf_diode VSS VSS sg13_lv_nmos w=20u l=0.3u ng=1 ad=5.4p as=5.4p pd=40.6u ps=40.6u
@@ -78,10 +79,15 @@ xvbb_rb rep_em VSS VSS rppd w=2u l=5u
 xvbb_c VBB VSS cap_cmim w=10u l=10u
 
 * VARACTOR GATE BIAS
-* The varactor gates take VBB through their own feed. A bias set by a mirror leg
-* into a resistor held them off VCC, but at 6 kohm against about 1 pF of gate
-* capacitance it settled with a 9 ns time constant after EN.
-xvar_r VBB VVAR VSS rppd w=4u l=1u
+* A replica of its own at half the VBB replica's current, so VVAR sits about 35 mV under VBB.
+* Fed from VBB, the gates' charge at enable pulled VBB 30 mV low while the swing was
+* already full, which lifted the VCO pair's Vce to 1.585 V at ff_cold.
+xvar_sw var_top rep_off VCC VCC sg13_hv_pmos w=20u l=0.45u ng=4 ad=5p as=5p pd=28u ps=28u
+xvar_rt var_top var_mid VSS rppd w=1u l=1.2u
+xvar_rs var_mid VVAR VSS rppd w=2u l=2.6u
+xvar_hold VCC VVAR VSS rhigh w=0.5u l=15u
+xvar_q VVAR VVAR var_em VSS npn13G2 Nx=1
+xvar_rb var_em VSS VSS rppd w=1u l=5u
 xvar_c VVAR VSS cap_cmim w=10u l=10u
 
 * WIRE LOADS

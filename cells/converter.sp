@@ -1,4 +1,4 @@
-.subckt converter INP INN OUT EN TEST VDDL VSS
+.subckt converter INP INN OUT EN TEST VDDL VCC VSS
 
 * ENABLE
 * dis is high while EN or TEST is low, on is its inverse
@@ -33,12 +33,27 @@ xinpw INP VSS cparasitic c=4f
 xinnw INN VSS cparasitic c=4f
 
 * GATE HOLD
-* While VDDL is still down the pmos clamps stop the gates about one threshold above VSS, and the
-* bleed on the diode takes them the rest of the way once VDIV has settled.
+* With VDDL down and VCC up the hv clamps below hold the gates at VSS. With both down the pmos
+* clamps stop the gates about one threshold above VSS, and the bleed on the diode takes them the
+* rest of the way once VDIV has settled.
 xgpn gp dis VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xgnn gn dis VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 xgpp VSS on gp VDDL sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u
 xgnp VSS on gn VDDL sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.6p as=1.2p pd=4.6u ps=9.2u
+* Holds the on node near VSS while VDDL is down. Left alone it follows the gates up (0.33 V at
+* ss_cold) and lifts the pmos clamp level by as much.
+xonc on VSS cap_cmim w=5u l=5u
+
+* VDDL DOWN DETECTOR
+* Powered from VCC. A detector on VDIV would wake only near 1 V of VDIV, and the coupling caps take
+* the gates past 0.1 V at 0.13 V of VDIV.
+xdown_p down VDDL VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  ; off with VDDL up, 0.3 V below VCC
+xdown_n down VDDL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* VCC CLAMPS
+* about 25 uA of coupling current in a 10 ns VDIV ramp, 0.04 V on the gates at ss_hot
+xhold_p gp down VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
+xhold_n gn down VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.68p as=1.36p pd=4.68u ps=9.36u
 
 * PAIR
 xm1 d1 gp tail VSS sg13_lv_nmos w=6u l=0.3u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u

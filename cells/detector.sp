@@ -17,10 +17,11 @@ xrbasen nbias basen VSS rppd w=0.5u l=4.5u
 xrbaseref nbias baseref VSS rppd w=0.5u l=4.5u   ; same drop from base current as the signal side
 
 * COUPLING
-* 16.8 fF against about 5.5 fF at the base. The bottom plate faces the base, where its
-* substrate load shows at INP only through the coupling cap.
-xccp INP basep cap_cmim w=3.3u l=3.3u
-xccn INN basen cap_cmim w=3.3u l=3.3u
+* 18.9 fF against about 6 fF at the base, 0.76 of the swing and 4.93 fF at INP at tt.
+* The bottom plate faces the base, where its substrate load shows at INP only through
+* the coupling cap.
+xccp INP basep cap_cmim w=3.5u l=3.5u
+xccn INN basen cap_cmim w=3.5u l=3.5u
 
 * PEAK FOLLOWERS
 xqp VCC basep DET VSS npn13G2 Nx=1   ; smallest device for the least base capacitance
@@ -28,9 +29,10 @@ xqn VCC basen DET VSS npn13G2 Nx=1
 xqref VCC baseref DETREF VSS npn13G2 Nx=1
 
 * HOLD AND SINKS
-* 1 pF: 50 uA droops 1.3 mV a cycle, so the followers conduct only near the crest
-xchold DET VSS cap_cmim w=25.8u l=25.8u
-xcholdref DETREF VSS cap_cmim w=25.8u l=25.8u
+* 0.5 pF: DET follows a rising input with Vt/50 uA times the hold, 0.34 ns at 125 C,
+* and droops 2.6 mV a cycle, so the followers still conduct only near the crest.
+xchold DET VSS cap_cmim w=18.2u l=18.2u
+xcholdref DETREF VSS cap_cmim w=18.2u l=18.2u
 xmsink DET IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ad=1.5p as=3p pd=10.6u ps=21.2u
 xmsinkref DETREF IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ad=1.5p as=3p pd=10.6u ps=21.2u
 
@@ -47,8 +49,8 @@ xwbiaslow nbiaslow VSS cparasitic c=1f
 xwibias IBIAS VSS cparasitic c=2f
 
 * MIM BOTTOM PLATES
-xbccp basep VSS cparasitic c=0.61f
-xbccn basen VSS cparasitic c=0.61f
+xbccp basep VSS cparasitic c=0.69f
+xbccn basen VSS cparasitic c=0.69f
 xbcbias VCC VSS cparasitic c=1.7f
 
 .ends detector

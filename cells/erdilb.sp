@@ -9,5 +9,5 @@ xlines tank_p tank_n OUTP OUTN VCC lines
 * TEST BLOCKS
 xdetector OUTP OUTN DET DETREF bias_det VCC VSS detector
 xdivider OUTP OUTN div_p div_n bias_div VDIV VSS divider
-xconverter div_p div_n DIVOUT EN TEST VDDL VSS converter
+xconverter div_p div_n DIVOUT EN TEST VDDL VCC VSS converter
 .ends erdilb

@@ -39,6 +39,6 @@ xrb1n band1_n VSS VSS rppd w=0.5u l=20u
 
 * TANK TRIM
 * fixed MIM to ground sets the band centre
-xcf1 TP VSS cap_cmim w=10.9u l=10.9u
-xcf2 TN VSS cap_cmim w=10.9u l=10.9u
+xcf1 TP VSS cap_cmim w=11.1u l=11.1u
+xcf2 TN VSS cap_cmim w=11.1u l=11.1u
 .ends vco

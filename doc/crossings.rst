@@ -47,7 +47,7 @@ the drawn core extracted. The run ended SIGNOFF FAIL on one row, which is on the
    * - detector_drop (at least 60 mV)
      - 70.5 mV
      - 65.5 mV
-     - 59.4 mV, missed
+     - 59.4 mV, missed (62.9 mV after the mend)
      - 76.4 mV
    * - divider ratio (128 within 0.1 %)
      - 127.957 to 127.994
@@ -72,8 +72,15 @@ the drawn core extracted. The run ended SIGNOFF FAIL on one row, which is on the
 
 Notes:
 
-- The detector's fall from 0 to -6 dBm is 59.4 mV at ss_hot with bcs passives, 0.6 mV under
-  its limit. It is 62.6 mV at ss_hot in signoff. The case is not mended yet and stands on
-  the pending list.
+- The detector's fall from 0 to -6 dBm was 59.4 mV at ss_hot with bcs passives, 0.6 mV under
+  its limit. The detector was mended (hold capacitors halved, couplings 5 % larger, see
+  ``doc/failures.rst``), and a ``signoff sim`` of the ``detector`` bench at that corner
+  alone then gave 62.9 mV with no falling step. The case is not a row of
+  ``signoff/erdilb.toml``, because a fifth corner there would run every locked row at it
+  and take the CI run past its CPU budget.
 - The divider ratio at ss_hot with bcs passives reaches 128.125, inside 128.128.
-- The lock and ring-down benches run the buffer alone as a schematic.
+- In this run the lock and ring-down benches ran the buffer alone as a schematic without
+  wire loads. They now carry the wire capacitance of the drawn core; the crossings were
+  not run again.
+- Since this run the converter, the bias block's VVAR feed and tail-gate resistor, and the
+  VCO's fixed capacitors have changed. Only the detector case above was run again.

@@ -33,10 +33,10 @@ none does yet. "Pending" means the covering part is on the pending list in
        biased at about 0.6 V and held at VSS when off.
      - ``chain`` row ``count_error`` at every corner. The ``converter_supply`` bench runs
        the real bias block with VDDL, EN and TEST at 0 V and VDIV ramped in 10 ns and in
-       1 us. Two ``rhigh`` bleeds in the converter bring the settled gate voltage to
-       0.014 V at tt and 0.086 V at ss_cold (row ``converter_supply_order``). During
-       the 10 ns ramp the gates still reach 0.60 to 0.78 V, under the 1.2 V oxide
-       rating, and that transient stays on the pending list.
+       1 us. Two ``rhigh`` bleeds settle the gates, and two thick-oxide clamps, switched
+       on from VCC while VDDL is down, hold them during the ramp (rows
+       ``converter_supply_order``, ``converter_supply_ramp_fast`` and
+       ``converter_supply_ramp_slow``, at most 0.1 V at every corner).
    * - 3
      - A 35 ns whole-circuit run ended before the count was final and before DONE.
      - serious
@@ -65,14 +65,15 @@ none does yet. "Pending" means the covering part is on the pending list in
      - serious
      - The sweep steps VTUNE in stairs, one transient per band code; the model is to be
        fitted from the same runs; faults are aimed at short rows.
-     - ``.ci/run`` prints its wall time; the README gives the longest run's CPU time.
+     - ``.ci/run`` prints its wall time and CPU time; the README gives both.
    * - 7
      - Start-up and lock benches without the next stage run high in frequency and loop
        gain.
      - minor
      - The start-up bench carries the whole macro and its loads; the lock bench carries
        the detector and the divider on the buffer output.
-     - ``startup`` and ``lock`` benches as built.
+     - ``startup`` and ``lock`` benches as built. The lock and ring-down benches give the
+       buffer schematic the wire capacitance of its nets in the extracted core.
    * - 8
      - The power budget left out follower and bias-leg currents.
      - minor
@@ -134,11 +135,13 @@ none does yet. "Pending" means the covering part is on the pending list in
      - The buffer bases take VBUF, one resistor step above VBB in the replica, which
        lifts the buffer tail by about 60 mV. In power-down an ``rhigh`` from VCC holds
        VBB near 0.75 V, so the emitters float up and no HBT sees the full VCC. The tail
-       gates are fed through resistors, so the swing no longer overshoots at enable. The
-       enable transient at ff_cold still reaches 1.585 V on the VCO pair in band code 0
-       (extracted core), over the project's aim of 1.57 V, so the aim stays pending.
+       gates are fed through resistors, so the swing no longer overshoots at enable, and
+       the varactor gates take a replica of their own, so their charge no longer holds
+       VBB down at enable. The enable transient at ff_cold reaches 1.563 V on the VCO
+       pair in band code 0 at VTUNE 0 (extracted core, probe outside CI), inside the
+       project's aim of 1.57 V.
      - ``sweep`` row ``hbt_vce_sweep`` and ``chain`` row ``hbt_vce_chain`` at every
-       corner; the aim is on the pending list.
+       corner; the band code 0 case is a probe run outside CI.
    * - 17
      - At the real slow supply the VCO amplitude fell to 325 mV, under the 370 mV that
        drove the lock bench, and the tails sat near triode at 0.24 to 0.28 V.
@@ -173,7 +176,7 @@ none does yet. "Pending" means the covering part is on the pending list in
    * - 21
      - The detector bench stopped at +4 dBm while the buffer reached 6.9 dBm at ff_cold.
      - minor
-     - The staircase runs to +8 dBm, one constant in the deck that the post script
+     - The staircase runs to +9 dBm, one constant in the deck that the post script
        reads.
      - ``detector`` rows at every corner; ``test_deck_reaches_past_the_buffer``.
    * - 22
@@ -196,8 +199,10 @@ none does yet. "Pending" means the covering part is on the pending list in
      - Supply pushing reached -2.2 GHz/V at ff_cold, because the varactor gates sit on
        VBB, which follows VCC.
      - minor
-     - The ``pushing`` bench prints the pushing at band code 2 and 0.6 V. A varactor bias
-       set by IREF into a resistor was tried and settled too slowly, so the gates stay
-       on VBB, now through their own feed (VVAR).
+     - The ``pushing`` bench prints the pushing at band code 2 and 0.6 V. Two varactor
+       biases set by IREF were tried. The first settled too slowly, and the second halved
+       the pushing but no longer tracked the process, which took 260 MHz from the
+       coverage margins. The gates take VVAR from a replica of their own, which follows
+       VCC as VBB does.
      - ``pushing`` figure ``pushing_ghz_per_v``; the bias is on the pending list.
 

@@ -73,6 +73,23 @@ faces the base, the base resistors are 2.5 kohm and the coupling is 16.8 fF, whi
 4.79 fF at tt (small-signal .ac at 38.5 GHz) with 0.73 of the swing at the base. The wcs
 corners give 5.26 fF.
 
+Detector fall short at ss_hot with bcs passives
+-----------------------------------------------
+
+At the crossing ss_hot_passives_bcs the fall from 0 to -6 dBm was 59.4 mV against 60 mV.
+Two causes added up. After each rising step the output settles with Vt/50 uA times the
+hold capacitor, about 0.7 ns at 125 C with 1 pF, and the bench reads 1.0 to 1.5 ns into
+each step. Holding -6 dBm for 10 ns gave 60.1 mV against 58.2 mV when stepped. At bcs the
+coupling MIM also shrinks against a fixed base capacitance, so the base sees less of the
+input. The hold capacitors are now 0.5 pF and the couplings 18.9 fF (3.5 um).
+
+- A hold of 0.5 pF alone reached 60.9 mV at the crossing, and 0.25 pF only 61.2 mV.
+- The base feed resistance sits in quadrature with the base node and moved the swing by
+  about 0.3 %, and a smaller sink would settle more slowly.
+- With both changes the ``detector`` bench gave 62.9 mV at ss_hot_passives_bcs, 66.4 mV at
+  ss_hot and 65.7 mV as the least of its 8 samples there (schematic). The input is
+  4.93 fF at tt and 5.42 fF at the wcs corners (.ac at 38.5 GHz).
+
 Detector base bias 60 mV off
 ----------------------------
 
@@ -179,22 +196,40 @@ running level and the HBTs had not yet warmed up. Steady state was at most 1.533
   so that the tail currents rise over about 0.6 ns. The enable peak fell to 1.548 V on the
   VCO pair and 1.52 V on the buffer, but the start-up at ss_hot grew to 4.83 ns against
   the 5 ns limit.
-- Second attempt: 0.5 kohm on the VCO tail gate. The enable peak is 1.585 V (VCO pair,
+- Second attempt: 0.5 kohm on the VCO tail gate. The enable peak was 1.585 V (VCO pair,
   ff_cold, band code 0, VTUNE 0, extracted core), under the specification's 1.6 V but over
-  the project's aim of 1.57 V, and the start-up at ss_hot is 4.32 ns. The aim stays on the
-  pending list with that figure.
+  the project's aim of 1.57 V, and the start-up at ss_hot was 4.32 ns.
+- Third attempt. A probe of that enable transient showed VBB still 32 mV under its running
+  level 2 ns after EN, while the swing was already full. The varactor gates took VVAR from
+  VBB through 65 ohm, and charging them through their 3 kohm feeds held VBB down. A 3 kohm
+  feed between VBB and VVAR brought the peak to 1.565 V, but it would have put 7 nV/rtHz on
+  the varactor gates, about -97 dBc/Hz at 1 MHz by hand with a tuning gain of 2.7 GHz/V. VVAR now has a replica of its own at half the
+  VBB replica's current (0.3 mA). The same probe gave 1.549 V at enable and 1.513 V steady,
+  and VVAR sits 36 mV under VBB. With the VCO tail gate's resistor later cut to 0.35 kohm
+  for the start-up in band code 3, the enable peak is 1.563 V, inside the aim.
 
 Varactor bias set by IREF
 -------------------------
 
-To stop the supply pushing we fed the varactor gates from a mirror leg into a resistor
-(VVAR), independent of VCC. At 6 kohm against about 1 pF of gate and coupling
-capacitance it settled with a time constant near 9 ns after EN, and at 0.8 to 0.9 V it let
-the varactor reach inversion at VTUNE = 1.2 V, where the tuning turned over (band code 1,
-ss_hot: 36.87, 37.75 and 36.15 GHz at 0, 0.6 and 1.2 V). A 0.6 mA leg into 1.8 kohm
-would settle faster, but its gate loaded the turnaround line by about 135 fF and slowed
-the start-up. The gates now take VBB through their own feed (VVAR), and their feed
-resistors fell from 10 to 3 kohm so that the gate bias settles in about 1.5 ns.
+Supply pushing comes from the varactor gates, which take VVAR, and VVAR follows VCC as VBB
+does (0.61 V/V at tt). With VVAR held by an ideal source in a ``pushing`` probe at tt, the
+pushing fell from -0.80 to +0.13 GHz/V.
+
+- First attempt: the gates fed from a mirror leg into a resistor (VVAR), independent of
+  VCC. At 6 kohm against about 1 pF of gate and coupling capacitance it settled with a
+  time constant near 9 ns after EN, and at 0.8 to 0.9 V it let the varactor reach
+  inversion at VTUNE = 1.2 V, where the tuning turned over (band code 1, ss_hot: 36.87,
+  37.75 and 36.15 GHz at 0, 0.6 and 1.2 V). A 0.6 mA leg into 1.8 kohm would settle
+  faster, but its gate loaded the turnaround line by about 135 fF and slowed the start-up.
+- Second attempt: a 0.3 mA mirror leg into the VVAR replica's diode and resistor, in place
+  of its switch and upper resistors. The pushing at tt fell to -0.43 GHz/V (the leg's own
+  channel-length modulation still moves VVAR 0.34 V/V). VVAR then no longer tracks the
+  replica's process corner, and the tank moved up 0.34 % at ff_cold (band code 3,
+  VTUNE 0) and down 0.33 % at ss_hot (band code 0, VTUNE 1.2), which takes 260 MHz from the
+  coverage margins. Not adopted.
+
+The gates stay on their own VBB-like replica, and the pushing is -0.80 GHz/V at tt. The
+item stays on the pending list.
 
 Tail mirrors off by a third after the tail fingers were widened
 ---------------------------------------------------------------
@@ -221,13 +256,24 @@ Two of eight extracted probe runs at ff_cold (band codes 0 and 2, VTUNE 0) stopp
 4.4 ns with 'timestep too small' in the buffer's cross pair. The same runs passed with
 ``rshunt=1e9`` under gear, and with trap. The signoff options now carry ``rshunt=1e9``.
 
-Gear not converged at a 0.5 ps step
------------------------------------
+Frequency read low by the integration step
+------------------------------------------
 
 Band code 1 at ss_hot and VTUNE 0 read 35.67, 35.92 to 36.17 and 36.40 GHz with gear at
-1, 0.5 and 0.25 ps, and 36.29 and 36.31 GHz with trap at 0.5 and 0.25 ps. Two gear runs
-that differed only in length disagreed by 0.7 %. The method is not changed yet, so every
-frequency figure carries that scatter, and the item is on the pending list.
+1, 0.5 and 0.25 ps in an earlier cut, and two gear runs that differed only in length
+disagreed by 0.7 %. On the present core, a whole ``sweep`` at ss_hot with trap at 1 ps read
+every stair within 0.05 % of the CI run with gear at 0.5 ps, and band code 1 with trap at
+0.5 ps read 0.29 to 0.31 % higher than trap at 1 ps. Trap is the bilinear transform, whose
+error falls with the square of the step, so the converged frequency lies about 0.1 % above
+the 0.5 ps figure. The whole-circuit run with gear at 1 ps read 38.12 GHz where trap at
+1 ps read 38.44 GHz (tt, band code 2, 0.6 V).
+
+- The sweep and the chain now run trap at 1 ps. The sweep costs 0.6 of gear at 0.5 ps.
+- Their frequencies read about 0.4 % low. The VCO's fixed capacitors grew from 10.9 to
+  11.1 um, which lowers the tank by about 0.66 %, so that the low edge of the coverage at
+  ff_cold holds the project's 150 MHz aim with that offset added. The first step, to
+  11.0 um, left 37.79 GHz at ff_cold once VVAR had its own replica (trap at 1 ps), which
+  is about 37.94 GHz converged.
 
 Thermal drift in the tuning sweep
 ---------------------------------
@@ -245,7 +291,18 @@ gave gate-oxide peaks of 0.635 V at tt and 0.778 V at ss_cold for a 10 ns VDIV r
 divider's output common mode, and with VDDL down the only way out was the subthreshold
 bias diode. A 100 kohm ``rhigh`` bleed on the diode node, then a second on the tail,
 brought the settled worst case to 0.086 V at ss_cold. No bleed can lower the ramp peak
-itself without loading the 300 MHz bias network, so that transient stays open.
+itself without loading the 300 MHz bias network.
+
+- A clamp powered from VDIV could not help. A probe of the 10 ns ramp at ss_cold showed the
+  gates past 0.1 V while VDIV was at 0.13 V, where no thick-oxide device conducts, and the
+  best such clamp left a peak of 0.55 V.
+- The clamps now take VCC. A small thick-oxide inverter on VCC, with VDDL as its input,
+  turns on two thick-oxide NMOS clamps on the gates while VDDL is down, and a 5 by 5 um MIM
+  holds the ``on`` node near VSS, which had followed the gates up by 0.33 V. The
+  ``converter_supply`` bench then gave a ramp peak of 0.016 to 0.036 V over the four corners
+  (schematic), against 0.60 to 0.78 V before. With VDDL up the clamps are off, their gates
+  sit below 0.25 mV, and the transfer at 300 MHz falls by 1.5 %. The fix needs VCC up before
+  VDIV. With VCC down as well, the peak is 0.57 V at ss_cold, still lower than before.
 
 Layout rules met drawing the core
 ---------------------------------
@@ -279,3 +336,45 @@ ff_cold with 'timestep too small' in its operating point, with or without node h
 bench now starts every supply from zero, VCC first over 1 ns, and needs no operating
 point. It then gave 0.013 V (tt), 0.076 V (ss_cold) and 0.035 V (ff_cold) across the
 converter's thin gate oxides with VDIV up and VDDL at 0 V.
+
+Start-up slower than 5 ns in band code 3
+----------------------------------------
+
+The start-up bench runs band code 1 at 0.3 V. In band code 3 at ss_hot (34.5 to 36 GHz,
+below the band that the macro serves at that corner) a run outside CI took 5.41 ns from EN
+to 90 % of the VCO amplitude. The tank's growth rate is lowest there, with the most
+capacitance on the same line. Once VVAR had its own replica (see the enable Vce above) the
+same case took 5.14 ns. The VCO tail gate's resistor then had room to fall from 0.5 to
+0.35 kohm, which gave 4.91 ns, while the enable peak of Vce at ff_cold rose from 1.549 to
+1.563 V. 0.25 kohm gave 4.78 ns and 1.571 V, over the aim.
+
+Buffer-alone benches without wire loads
+---------------------------------------
+
+The lock and ring-down benches run the buffer schematic alone, and its estimated wire
+loads had left it when the drawn core came in. Both benches now read the wire capacitors
+that touch the buffer's nets from the extracted core that signoff hands them, and place
+them on the buffer schematic. The core's TP and TN nets are left out, since the bench's
+100 ohm source stands for the VCO tank that they wire. The outputs carry 39.5 fF each
+(277 fF over every buffer net). The buffer's own resonance fell by 2.1 GHz at tt and 2.3
+GHz at ff_cold. The ring-down at ff_cold went from 0.680 to 0.627 a cycle (loop gain 0.69),
+and 0.549 to 0.680 over its 8 samples. The lock at tt and ss_hot still reached the search's
+reach of 2 GHz on both sides.
+
+CI over its CPU budget
+----------------------
+
+The CI run of e23ada3 took 314 CPU-minutes against 150. Single benches at tt, timed with
+``/usr/bin/time`` around ``signoff sim``, gave 25 CPU-minutes for the sweep, 26 for the
+lock with its 8 samples, 26 for the detector with its 8 samples and 10 for the chain. We
+cut them as follows.
+
+- Sweep: trap at 1 ps in place of gear at 0.5 ps (0.6 of the cost, the same frequency
+  within 0.05 %), reltol 1e-3 (0.92 of the cost, 0.02 % in frequency), stairs of 1.2 ns
+  measured over their last 0.8 ns, and a first stair of 3 ns. At ss_hot the amplitude from
+  the operating point settles within 2 % by 2 ns. One run at a time in each corner, so that
+  the CI run does not load more processes than it has cores.
+- Chain: trap at 1 ps with reltol 1e-3, 0.68 of the cost of gear.
+- Lock: 2 ps (the phase drift at ss_hot stayed under 0.2 degrees), and the search tries its
+  reach first and runs the centre only when the reach fails.
+- Detector: 2 ps, which read the fall within 0.02 mV of 1 ps at tt.

@@ -24,7 +24,7 @@ SIZES = {
     "band1_cap": 8.4,
     "band1_switch": (92, 0.13, 20),
     "band1_res": (0.5, 20),
-    "vco_trim": 10.9,
+    "vco_trim": 11.1,
     "buf_input_cap": 6.8,
     "buf_base_res": (0.5, 4),
     "buf_pair": 8,

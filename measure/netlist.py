@@ -114,3 +114,115 @@ def included(deck):
 
 def read(*paths):
     return "\n".join(Path(path).read_text() for path in paths)
+
+
+# WIRE LOADS
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?")
+
+# The core's TP and TN are the VCO's tank wiring. A buffer bench stands in for the tank with its
+# 100 ohm source, so these nets are never mapped, and a capacitor from one of them to a buffer net
+# goes to ground on the buffer side.
+TANK = {"tp", "tn"}
+
+
+def number(word):
+    """Value of a SPICE number such as 1.99453e-15 or 2.5f."""
+    match = NUMBER.fullmatch(word.lower())
+    if not match:
+        raise NetlistError(f"unreadable number {word}")
+    return float(match[1]) * SCALE.get(match[2], 1.0)
+
+
+def elements(text, name):
+    """Every element line inside subcircuit name."""
+    inside, found = False, None
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            inside, found = True, []
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            found.append(line)
+    if found is None:
+        raise NetlistError(f"the netlist has no subcircuit {name}")
+    return found
+
+
+def inner_nets(text, cell):
+    """Nets of a schematic subcircuit that are not its ports, lower case."""
+    library = subcircuits(text)
+    if cell.lower() not in library:
+        raise NetlistError(f"the netlist has no subcircuit {cell}")
+    ports, body = library[cell.lower()]
+    nets = {node.lower() for line in body for node in instance(line)[1]}
+    return nets - {port.lower() for port in ports}
+
+
+def wire_loads(text, name, ports, block="xbuffer", top="core", schematic="buffer"):
+    """Wire capacitors of the extracted top cell that touch block, as (element, node, node, farads) on
+    the nodes of a bench that holds the schematic as instance name.
+
+    Ports maps ports of the top cell to bench nodes, and a flat net block_NET becomes name.net. A
+    capacitor between two mapped nets stays between them, and one from a mapped net to any other net
+    goes to ground. One whose two ends land on the same node holds no charge and is left out.
+    """
+    library = subcircuits(text)
+    if top.lower() not in library:
+        raise NetlistError(f"the netlist has no subcircuit {top}")
+    known = {port.lower() for port in library[top.lower()][0]}
+    mapping = {port.lower(): node.lower() for port, node in ports.items()}
+    if tank := sorted(mapping.keys() & TANK):
+        raise NetlistError(f"{', '.join(tank)}: the VCO tank's nets are not mapped")
+    if unknown := sorted(mapping.keys() - known):
+        raise NetlistError(f"{top} has no port {', '.join(unknown)}")
+    nets, prefix = inner_nets(text, schematic), f"{block.lower()}_"
+
+    def node(net):
+        net = net.lower()
+        if net in mapping:
+            return mapping[net]
+        if net.startswith(prefix):
+            if net[len(prefix):] not in nets:
+                raise NetlistError(f"{net} of {top} is no net of the {schematic} schematic")
+            return f"{name.lower()}.{net[len(prefix):]}"
+        return None
+
+    loads = []
+    for line in elements(text, top):
+        if line[0] not in "cC":
+            continue
+        words = line.split()
+        if len(words) != 4:
+            raise NetlistError(f"unreadable capacitor line: {line}")
+        farads = number(words[3])
+        if not farads > 0:
+            raise NetlistError(f"capacitor of {farads:g} F: {line}")
+        ends = [node(net) for net in words[1:3]]
+        if ends == [None, None]:
+            continue
+        first, second = sorted((end or "0" for end in ends), key=lambda end: end == "0")
+        if first != second:
+            loads.append((f"{words[0]}_{name}".lower(), first, second, farads))
+    if not loads:
+        raise NetlistError(f"no capacitor of {top} touches the nets of {block}")
+    return loads
+
+
+def node_totals(loads):
+    """Capacitance on each node other than ground, in farads."""
+    totals = {}
+    for _, first, second, farads in loads:
+        for node in (first, second):
+            if node != "0":
+                totals[node] = totals.get(node, 0.0) + farads
+    return totals
+
+
+def write_loads(path, loads):
+    """An include file of capacitor lines for ngspice."""
+    lines = ["* wire loads from the extracted core", *(f"{element} {first} {second} {farads:.6g}" for element, first, second, farads in loads)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)

@@ -1,12 +1,21 @@
 import math
-import os
 from pathlib import Path
 
 import numpy as np
 
-from . import waves
+from . import netlist, spice, waves
 
+BENCH = Path("benches/ringdown.sp")
 TABLE = "ringdown.txt"
+LOADS = "wire_loads.inc"
+PROBES = ["v(outp)", "v(outn)", "v(passive_outp)", "v(passive_outn)", "v(marker)", *spice.SUPPLY_PROBES]
+# TP and TN of the core stay out, because the 100 ohm resistors stand for the tank they wire.
+# The reference copy has its cross-pair tail gate on VSS.
+PORTS = {
+    "xbuffer": {"OUTP": "outp", "OUTN": "outn", "VBB": "vbb", "VBUF": "vbuf", "GBUF": "gate_buf", "GCROSS": "gate_cross", "VSS": "0"},
+    "xbuffer_passive": {"OUTP": "passive_outp", "OUTN": "passive_outn", "VBB": "passive_vbb", "VBUF": "passive_vbuf",
+                        "GBUF": "passive_gate_buf", "GCROSS": "0", "VSS": "0"},
+}
 STEP = 2e-12
 SKIP = 10e-12
 # The undriven divider free-runs near 58 GHz and leaks a steady tone of about 0.1 mV onto the
@@ -72,9 +81,11 @@ def loop_gain(active, passive):
     return 1 - decay / passive_decay * (passive_frequency / frequency) ** 2
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    table = waves.read_table(folder / TABLE)
+def figures(path, header):
+    """Print the supplies simulated, then the ring of both copies from the table at path."""
+    table = waves.read_table(path)
+    for name, volts in spice.supplies(table, header).items():
+        print(f"{name} = {volts:.4f}")
     frequency, decay = ring(table)
     passive = ring(table, "passive_")
     print(f"passive_ring_ghz = {passive[0] / 1e9:.3f}")
@@ -87,6 +98,20 @@ def main():
         print(f"q_ring = {math.pi * frequency / decay:.2f}")
     else:
         print("* the ring grows after the kick, so it has no decay time")
+
+
+def main():
+    header, cells, folder = spice.environment()
+
+    # wire loads of the drawn core on both copies
+    text = cells.read_text()
+    loads = [load for name, ports in PORTS.items() for load in netlist.wire_loads(text, name, ports)]
+    included = netlist.write_loads(folder / LOADS, loads)
+
+    control = ["run", f"wrdata {TABLE} " + " ".join(PROBES)]
+    deck = spice.compose(BENCH, header, cells, saves=PROBES, control=control, replace={LOADS: included})
+    spice.run(deck, folder, "ringdown")
+    figures(folder / TABLE, header)
 
 
 if __name__ == "__main__":

@@ -22,10 +22,10 @@ def test_lock_edge_limits():
 def test_lock_search_tries_the_reach_first():
     tried = []
     lock.edge(lambda offset: tried.append(offset) or offset <= 1730e6)
-    assert tried == [0.0, 2000e6, 1000e6, 1500e6, 1750e6]
+    assert tried == [2000e6, 0.0, 1000e6, 1500e6, 1750e6]
     tried.clear()
     assert lock.edge(lambda offset: tried.append(offset) or True) == lock.REACH
-    assert tried == [0.0, 2000e6]
+    assert tried == [2000e6]
 
 
 # WHOLE CIRCUIT

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import ringdown, waves
+from measure import ringdown, spice, waves
 
 STEP = 0.25e-12
 KICK = 50e-12
@@ -76,7 +76,42 @@ def test_marker_must_fall_once():
         ringdown.ring(table)
 
 
-def test_missing_table_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+HEADER = "* ff_cold\n.temp -40\n.param vdd=1.575\n.param vdiv=2.625\n.param vlogic=1.26\n"
+
+
+def write_table(folder, table, supplies=(1.575, 2.625, 1.26)):
+    time = table["time"]
+    table = table | {probe: np.full_like(time, volts) for probe, volts in zip(spice.SUPPLY_PROBES, supplies)}
+    path = folder / ringdown.TABLE
+    path.write_text(" ".join(table) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(*table.values())) + "\n")
+    (folder / "header.spice").write_text(HEADER)
+    return path, folder / "header.spice"
+
+
+def test_figures_print_supplies_and_ring(tmp_path, capsys):
+    ringdown.figures(*write_table(tmp_path, ring_table(50e-12)))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vcc_v"]) == pytest.approx(1.575)
+    assert float(printed["vddl_v"]) == pytest.approx(1.26)
+    assert float(printed["ring_ghz"]) == pytest.approx(38.5, abs=0.01)
+    assert float(printed["passive_ring_ghz"]) == pytest.approx(39.0, abs=0.01)
+    # 50 ps at 38.5 GHz: exp(-1 / 1.925)
+    assert float(printed["cycle_ratio"]) == pytest.approx(math.exp(-1 / 1.925), abs=0.003)
+    assert float(printed["loop_gain"]) == pytest.approx(1 - 0.4 * (39 / 38.5) ** 2, abs=0.01)
+
+
+def test_figures_refuse_another_corner(tmp_path):
+    with pytest.raises(waves.MeasureError):
+        ringdown.figures(*write_table(tmp_path, ring_table(50e-12), supplies=(1.5, 2.5, 1.2)))
+
+
+def test_missing_table_fails(tmp_path):
+    (tmp_path / "header.spice").write_text(HEADER)
+    with pytest.raises(waves.MeasureError):
+        ringdown.figures(tmp_path / ringdown.TABLE, tmp_path / "header.spice")
+
+
+def test_main_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(waves.MeasureError):
         ringdown.main()
