@@ -18,7 +18,8 @@ vtest test 0 {vlogic}
 * across the load, and each side's EMF equals that, sqrt(0.2 x 10^(P/10)).
 * P holds first_dbm for settle, then rises 1 dB every dwell with 20 ps edges up to last_dbm.
 * last_dbm must stay 1 dB above the highest output of the sweep; measure.detector reads the span here.
-.param first_dbm=-12 last_dbm=9 dwell=1.5n settle=4n rise=20p
+* A 1 ns dwell reads the fall 0.6 mV (tt) to 1.3 mV (ss_hot) under a 1.5 ns one, on the safe side.
+.param first_dbm=-12 last_dbm=9 dwell=1n settle=3n rise=20p
 .csparam first_dbm={first_dbm}
 .csparam last_dbm={last_dbm}
 .csparam dwell={dwell}
@@ -49,7 +50,7 @@ cdivout divout 0 50f
 
 .control
 run
-* each level is averaged over the last 0.5 ns of its dwell, 19 periods
+* each level is averaged over the last 0.5 ns of its dwell, 19 periods, after 0.5 ns to settle
 * A failed meas keeps its old value, so step is preset and a miss writes a row the post script rejects.
 let detdiff = v(det) - v(detref)
 let index = 0

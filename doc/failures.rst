@@ -378,3 +378,19 @@ cut them as follows.
 - Lock: 2 ps (the phase drift at ss_hot stayed under 0.2 degrees), and the search tries its
   reach first and runs the centre only when the reach fails.
 - Detector: 2 ps, which read the fall within 0.02 mV of 1 ps at tt.
+
+The CI run of 9ed0f0f, with those cuts, took 164.0 CPU-minutes, still over 150. By the sum
+of its job times the sweep took 49 minutes, the detector 43 and the chain 28. A second cut:
+
+- Detector: a dwell of 1 ns in place of 1.5 ns, and 3 ns to settle in place of 4. Each
+  level is still averaged over the last 0.5 ns of its dwell. A single run at tt took 92 s
+  in place of 131 s, and the fall read 71.43 mV against 72.03 mV at tt and 65.09 mV
+  against 66.42 mV at ss_hot, on the safe side by 0.6 to 1.3 mV. The 8 samples of a
+  ``signoff sim`` at ss_hot gave 64.41 to 66.50 mV.
+- Lock: a window of 3 to 5 ns in place of 4 to 6 ns. A ``signoff sim`` at ss_hot still
+  reached the search's reach of 2 GHz on both sides, nominal and over its 8 samples.
+- Sweep: stairs of 1.0 ns measured over their last 0.7 ns, in place of 1.2 and 0.8 ns. A
+  ``signoff sim`` at ss_hot gave a coverage to 39.219 GHz (39.225 GHz before), a least
+  output of 2.50 dBm (2.49) and a weakest VCO amplitude of 329.6 mV (329.5). At ff_cold
+  it gave a coverage from 37.685 GHz (37.684) and a Vce of 1.510 V (1.512). The sweep took
+  580 CPU-seconds at ss_hot and 884 at ff_cold.

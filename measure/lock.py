@@ -9,7 +9,7 @@ PORTS = {"OUTP": "outp", "OUTN": "outn", "VBB": "vbb", "VBUF": "vbuf", "GBUF": "
 CENTRE = 38.5e9
 REACH = 2000e6
 RESOLUTION = 250e6
-WINDOW = (4e-9, 6e-9)
+WINDOW = (3e-9, 5e-9)
 # the phase drift at ss_hot was under 0.2 degrees at 2 ps
 STEP = 2e-12
 LOCK_DEGREES = 10.0

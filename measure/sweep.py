@@ -10,7 +10,7 @@ from . import netlist, spice, tuning, waves
 
 BENCH = Path("benches/sweep.sp")
 STAIRS = [0.2 * step for step in range(7)]
-FIRST, STAIR, MEASURE = 3.0e-9, 1.2e-9, 0.8e-9
+FIRST, STAIR, MEASURE = 3.0e-9, 1.0e-9, 0.7e-9
 # Trap at 1 ps reads the VCO 0.3 % lower than at 0.5 ps (ss_hot, band code 1), and the
 # output within 0.01 dB. The tank is centred with that offset in mind.
 STEP = 1e-12
