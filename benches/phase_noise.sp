@@ -39,15 +39,20 @@ cdetref detref 0 20f
 * a kick for the transient, and the current of .ac and .noise
 iprobe tank_p tank_n dc 0 ac 1 pulse(0 200u 0.1n 10p 10p 20p 1)
 
-.save v(tank_p) v(tank_n)
-.options method=gear
-.tran 0.5p 6n 0 0.5p
+.save v(tank_p) v(tank_n) v(vcc) v(vdiv) v(vddl)
+* Trap at 1 ps read the carrier 0.05 % and the estimate 0.14 dB apart from gear at 0.5 ps
+* at tt, at half the cost.
+.options method=trap reltol=1e-3
+.tran 1p 6n 0 1p
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata oscillation.txt v(tank_p) v(tank_n)
+meas tran vcc_v avg v(vcc)
+meas tran vdiv_v avg v(vdiv)
+meas tran vddl_v avg v(vddl)
 
 * The pair's couplings are cut for .ac and .noise: the tank then shows its loaded
 * resistance and Q, and the pair adds its noise without its negative resistance.

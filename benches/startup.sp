@@ -34,7 +34,7 @@ cdetref detref 0 20f
 * 2 uA rms in 10 ps steps: the tank's 8.7 pA/rtHz from .noise over 50 GHz
 ikick xdut.tank_p xdut.tank_n trrandom(2 10p 0 2u 0)
 
-.save v(en) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vbb) v(xdut.xcore.xvco_tail) v(xdut.xcore.xbuffer_tail) v(xdut.xcore.xbuffer_cross_tail)
+.save v(vcc) v(vdiv) v(vddl) v(en) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vbb) v(xdut.xcore.xvco_tail) v(xdut.xcore.xbuffer_tail) v(xdut.xcore.xbuffer_cross_tail)
 .options method=gear
 .tran 1p 10n 0 1p
 
@@ -43,6 +43,9 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(en) v(xdut.tank_p) v(xdut.tank_n)
+meas tran vcc_v avg v(vcc) from=8n to=10n
+meas tran vdiv_v avg v(vdiv) from=8n to=10n
+meas tran vddl_v avg v(vddl) from=8n to=10n
 meas tran vbb_v avg v(xdut.vbb) from=8n to=10n
 meas tran vco_tail_v avg v(xdut.xcore.xvco_tail) from=8n to=10n
 meas tran buffer_tail_v avg v(xdut.xcore.xbuffer_tail) from=8n to=10n

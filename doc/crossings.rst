@@ -83,4 +83,8 @@ Notes:
   wire loads. They now carry the wire capacitance of the drawn core; the crossings were
   not run again.
 - Since this run the converter, the bias block's VVAR feed and tail-gate resistor, and the
-  VCO's fixed capacitors have changed. Only the detector case above was run again.
+  VCO's fixed capacitors have changed. Only the detector cases were run again.
+- The detector bench has since left the divider off its load (see ``doc/failures.rst``). A
+  ``signoff sim`` of it at each crossing corner (35e780d and the detector change) gave a
+  fall of 63.0 mV at ss_hot_passives_bcs, 73.3 mV at ss_cold_low, 68.4 mV at ff_hot_low
+  and 78.2 mV at ff_cold_passives_wcs, with no falling step.

@@ -379,18 +379,25 @@ cut them as follows.
   reach first and runs the centre only when the reach fails.
 - Detector: 2 ps, which read the fall within 0.02 mV of 1 ps at tt.
 
-The CI run of 9ed0f0f, with those cuts, took 164.0 CPU-minutes, still over 150. By the sum
-of its job times the sweep took 49 minutes, the detector 43 and the chain 28. A second cut:
+The CI run of 9ed0f0f, with those cuts, took 164.0 CPU-minutes, still over 150. Shorter
+detector dwells, a lock window of 3 to 5 ns and sweep stairs of 1.0 ns (35e780d) left the
+next CI run at 164.1 CPU-minutes. By the ngspice runs' own times, the chain, divider and
+start-up benches, which had not changed, each took 10 to 50 % longer than before, so the
+machine gave less per core under a full load. Decks timed alone then showed where the time
+went.
 
-- Detector: a dwell of 1 ns in place of 1.5 ns, and 3 ns to settle in place of 4. Each
-  level is still averaged over the last 0.5 ns of its dwell. A single run at tt took 92 s
-  in place of 131 s, and the fall read 71.43 mV against 72.03 mV at tt and 65.09 mV
-  against 66.42 mV at ss_hot, on the safe side by 0.6 to 1.3 mV. The 8 samples of a
-  ``signoff sim`` at ss_hot gave 64.41 to 66.50 mV.
-- Lock: a window of 3 to 5 ns in place of 4 to 6 ns. A ``signoff sim`` at ss_hot still
-  reached the search's reach of 2 GHz on both sides, nominal and over its 8 samples.
-- Sweep: stairs of 1.0 ns measured over their last 0.7 ns, in place of 1.2 and 0.8 ns. A
-  ``signoff sim`` at ss_hot gave a coverage to 39.219 GHz (39.225 GHz before), a least
-  output of 2.50 dBm (2.49) and a weakest VCO amplitude of 329.6 mV (329.5). At ff_cold
-  it gave a coverage from 37.685 GHz (37.684) and a Vce of 1.510 V (1.512). The sweep took
-  580 CPU-seconds at ss_hot and 884 at ff_cold.
+- Detector: the divider and converter on the bench's load took nine tenths of the run (93 s
+  against 9 s at tt). Their input followers raised the fall by only 0.4 mV, so they are
+  left off, and the bench reads on the safe side. The dwell is back at 1.5 ns. A ``signoff
+  sim`` gave 71.6 mV at tt and 66.4 mV at ss_hot, and 65.6 mV as the least of the 8 samples
+  at ss_hot.
+- Lock: trap at 2 ps with reltol 1e-3 runs three times as fast as gear. At ss_hot the two
+  read the output within 2.3 % of each other. A ``signoff sim`` at each corner reached the
+  search's reach of 2 GHz on both sides, nominal and over the samples.
+- Phase noise: trap at 1 ps read the carrier 0.05 % and the Leeson estimate 0.14 dB apart
+  from gear at 0.5 ps at tt, in half the time.
+- Sweep: stairs of 1.0 ns measured over their last 0.7 ns stay. A ``signoff sim`` at ss_hot
+  gave a coverage to 39.219 GHz (39.225 GHz with 1.2 ns stairs) and a least output of 2.50
+  dBm (2.49). At ff_cold it gave a coverage from 37.685 GHz (37.684) and a Vce of 1.510 V.
+- Start-up: trap at 1 ps read the start 36 ps sooner than gear at tt, on the unsafe side,
+  so the bench keeps gear.
