@@ -228,8 +228,11 @@ pushing fell from -0.80 to +0.13 GHz/V.
   VTUNE 0) and down 0.33 % at ss_hot (band code 0, VTUNE 1.2), which takes 260 MHz from the
   coverage margins. Not adopted.
 
-The gates stay on their own VBB-like replica, and the pushing is -0.80 GHz/V at tt. The
-item stays on the pending list.
+The gates stay on their own VBB-like replica. A bias that does not follow VCC was wanted
+only where the tank's re-centring allows it, and the second attempt shows that it does not:
+the ss_hot coverage reaches 39.219 GHz, and losing about 130 MHz of it would leave less than
+the 150 MHz that we keep beyond 39.0 GHz. A ``signoff sim`` of the ``pushing`` bench on
+3a8d85b gives -0.77 GHz/V at tt (band code 2, 0.6 V, extracted core).
 
 Tail mirrors off by a third after the tail fingers were widened
 ---------------------------------------------------------------
@@ -401,3 +404,7 @@ went.
   dBm (2.49). At ff_cold it gave a coverage from 37.685 GHz (37.684) and a Vce of 1.510 V.
 - Start-up: trap at 1 ps read the start 36 ps sooner than gear at tt, on the unsafe side,
   so the bench keeps gear.
+
+The CI run of 3a8d85b, on a fresh clone with an empty HOME, took 120.4 CPU-minutes and
+1013 s on 8 cores. By its ngspice runs' own times the sweep took 49 minutes, the chain 33,
+the divider 10 and the start-up 7.5.
