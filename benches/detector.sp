@@ -2,7 +2,7 @@ detector response at 38.5 GHz from -12 dBm up in 1 dB steps
 
 .include ../cells/detector.sp
 
-.param vdd=1.5 vdiv=2.5 vlogic=1.2
+.param vdd=1.5 vlogic=1.2
 .param fin=38.5e9
 
 * SUPPLIES AND BENCH CURRENT
@@ -36,7 +36,7 @@ rloadn inn vcc 50
 
 * BIAS AND DETECTOR
 * The divider is left off this load. Its input followers raised the fall by 0.4 mV at tt
-* and made the run ten times as long, so the bench reads on the safe side without them.
+* and made the run ten times as long.
 xbias iref en test vbb vbuf vvar gate_vco gate_buf gate_cross ibias bias_div vcc 0 bias
 xdet inp inn det detref ibias vcc 0 detector
 

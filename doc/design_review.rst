@@ -204,6 +204,6 @@ none does yet. "Pending" means the covering part is on the pending list in
        the pushing but no longer tracked the process, which took 260 MHz from the
        coverage margins. The gates take VVAR from a replica of their own, which follows
        VCC as VBB does.
-     - ``pushing`` figure ``pushing_ghz_per_v``, -0.77 GHz/V at tt, from ``make bench
-       BENCH=pushing`` outside CI.
+     - ``pushing`` figure ``pushing_ghz_per_v``, -0.77 GHz/V at tt, from a ``signoff sim``
+       of the pushing bench on 3a8d85b outside CI.
 

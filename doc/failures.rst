@@ -390,13 +390,14 @@ machine gave less per core under a full load. Decks timed alone then showed wher
 went.
 
 - Detector: the divider and converter on the bench's load took nine tenths of the run (93 s
-  against 9 s at tt). Their input followers raised the fall by only 0.4 mV, so they are
-  left off, and the bench reads on the safe side. The dwell is back at 1.5 ns. A ``signoff
-  sim`` gave 71.6 mV at tt and 66.4 mV at ss_hot, and 65.6 mV as the least of the 8 samples
-  at ss_hot.
+  against 9 s at tt). Their input followers raised the fall by only 0.4 mV at tt and 0.04
+  mV at ss_hot, so they are left off. The dwell is back at 1.5 ns. A ``signoff sim`` of the
+  deck of 3a8d85b gave 71.6 mV at tt and 66.4 mV at ss_hot, and 65.6 mV as the least of the
+  8 samples at ss_hot.
 - Lock: trap at 2 ps with reltol 1e-3 runs three times as fast as gear. At ss_hot the two
-  read the output within 2.3 % of each other. A ``signoff sim`` at each corner reached the
-  search's reach of 2 GHz on both sides, nominal and over the samples.
+  read the output within 2.3 % of each other. A ``signoff sim`` of 3a8d85b's lock bench at
+  each corner reached the search's reach of 2 GHz on both sides, nominal and over the
+  samples.
 - Phase noise: trap at 1 ps read the carrier 0.05 % and the Leeson estimate 0.14 dB apart
   from gear at 0.5 ps at tt, in half the time.
 - Sweep: stairs of 1.0 ns measured over their last 0.7 ns stay. A ``signoff sim`` at ss_hot
