@@ -144,7 +144,9 @@ Notes on these figures:
 The `.ci/run` of commit 3a8d85b took 1013 s on 8 cores and 120.4 CPU-minutes, within the
 30 minutes on 8 cores and the 150 CPU-minutes in which a 2-core machine would finish inside
 CI's 120 minutes. The sweep (eight runs a corner with the extracted core) and the
-whole-circuit run take most of it.
+whole-circuit run take most of it. The `.ci/run` of commit 998eeea, which only dropped an unused
+parameter from the detector deck and mended documents, printed the same figures in 998 s
+and 118.1 CPU-minutes.
 
 ## Running
 
