@@ -1,6 +1,6 @@
 erdilb whole circuit with the test counter, one period of a 40 MHz reference
 .param band0=0 band1=1 tune=0.6
-* enable, disable, start, ref_first, ref_period, stop and step come from measure.chain
+* the band code and VTUNE, enable, disable, start, ref_first, ref_period, stop and step come from measure.chain
 
 * SUPPLIES AND BENCH CURRENT
 vcc vcc 0 {vdd}

@@ -1,8 +1,8 @@
 erdilb buffer alone, injection-locked from a 100 ohm source
 .param fin=38.5e9
-* weakest VCO amplitude of the slow corners, differential peak: 330 mV at ss_hot in band
-* code 3 with TEST high, from the extracted core at VTUNE 1.2 V, less 30 mV
-.param drive=0.30
+* weakest VCO amplitude of the slow corners, differential peak: 287 mV at ss_hot in band
+* code 3 with TEST high, from a sweep of the redrawn core at VTUNE 0.2 V, less 27 mV
+.param drive=0.26
 * stop and step come from measure.lock
 
 * SUPPLIES AND BENCH CURRENT

@@ -1,5 +1,4 @@
 erdilb start-up from enable
-.param vdd=1.5 vdiv=2.5 vlogic=1.2
 .param enable=1n
 
 * SUPPLIES AND BENCH CURRENT
@@ -22,7 +21,6 @@ vtune tune_src 0 0.3
 rtune tune_src vtune 1k
 
 * MACRO AND LOADS
-.include ../cells/core.sp
 .include ../cells/erdilb.sp
 xdut outp outn vtune band0 band1 en test iref divout det detref vcc vdiv vddl 0 erdilb
 rload outp outn 100
@@ -38,17 +36,4 @@ ikick xdut.tank_p xdut.tank_n trrandom(2 10p 0 2u 0)
 .options method=gear
 .tran 1p 10n 0 1p
 
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata startup.txt v(en) v(xdut.tank_p) v(xdut.tank_n)
-meas tran vcc_v avg v(vcc) from=8n to=10n
-meas tran vdiv_v avg v(vdiv) from=8n to=10n
-meas tran vddl_v avg v(vddl) from=8n to=10n
-meas tran vbb_v avg v(xdut.vbb) from=8n to=10n
-meas tran vco_tail_v avg v(xdut.xcore.xvco_tail) from=8n to=10n
-meas tran buffer_tail_v avg v(xdut.xcore.xbuffer_tail) from=8n to=10n
-meas tran cross_tail_v avg v(xdut.xcore.xbuffer_cross_tail) from=8n to=10n
-.endc
 .end

@@ -1,6 +1,6 @@
 erdilb tuning sweep, one band code with VTUNE in seven stairs
 .param band0=0 band1=0 test=1
-* first, stair and step come from measure.sweep
+* first, stair, base, rise, step and stop come from measure.sweep
 
 * SUPPLIES AND BENCH CURRENT
 vcc vcc 0 {vdd}
@@ -21,27 +21,32 @@ vband1 band1_src 0 {band1*vlogic}
 rband1 band1_src band1 200
 
 * TUNING STAIRS
-* 0 to 1.2 V in 0.2 V steps from a 1 kohm source
-vtune tune_src 0 pwl(0 0 {first} 0 {first+20p} 0.2 {first+stair} 0.2 {first+stair+20p} 0.4
-+ {first+2*stair} 0.4 {first+2*stair+20p} 0.6 {first+3*stair} 0.6 {first+3*stair+20p} 0.8
-+ {first+4*stair} 0.8 {first+4*stair+20p} 1.0 {first+5*stair} 1.0 {first+5*stair+20p} 1.2)
+* base + k rise at stair k from a 1 kohm source: 0.2 V steps, or one level held (rise 0)
+vtune tune_src 0 pwl(0 {base} {first} {base} {first+20p} {base+1*rise} {first+stair} {base+1*rise}
++ {first+stair+20p} {base+2*rise} {first+2*stair} {base+2*rise} {first+2*stair+20p} {base+3*rise}
++ {first+3*stair} {base+3*rise} {first+3*stair+20p} {base+4*rise} {first+4*stair} {base+4*rise}
++ {first+4*stair+20p} {base+5*rise} {first+5*stair} {base+5*rise} {first+5*stair+20p} {base+6*rise})
 rtune tune_src vtune 1k
 
 * MACRO AND LOADS
-.include ../cells/erdilb.sp
-xdut outp outn vtune band0 band1 en test iref divout det detref vcc vdiv vddl 0 erdilb
+* The blocks of the macro as cells/erdilb.sp joins them, less the divider stages after the first
+* and the converter. Only the divider's input stage loads the buffer, and the stages behind it
+* cost most of the run.
+xbias iref en test vbb vbuf vvar gate_vco gate_buf gate_cross bias_det bias_div vcc 0 bias
+xcore tank_p tank_n outp outn vtune band0 band1 vbb vbuf vvar gate_vco gate_buf gate_cross 0 core
+xlines tank_p tank_n outp outn vcc lines
+xdetector outp outn det detref bias_det vcc 0 detector
+xdivider outp outn ck2p ck2n div_line bias_div vdiv 0 divider_input
 * doubler input
 rload outp outn 100
-cdivout divout 0 50f
 cdet det 0 20f
 cdetref detref 0 20f
 
 * TANK NOISE
 * 2 uA rms in 10 ps steps: the tank's 8.7 pA/rtHz from .noise over 50 GHz
-ikick xdut.tank_p xdut.tank_n trrandom(2 10p 0 2u 0)
+ikick tank_p tank_n trrandom(2 10p 0 2u 0)
 
-* Trap at 1 ps costs 0.6 of gear at 0.5 ps, and both read the same frequency within 0.05 %.
 * reltol 1e-3 moves the frequency 0.02 % against 1e-4.
 .options method=trap reltol=1e-3
-.tran {step} {first+6*stair} 0 {step}
+.tran {step} {stop} 0 {step}
 .end

@@ -30,7 +30,7 @@ xturn_off turn en_h VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=
 * CORE LEGS
 * 0.4 mA each into a 20 um diode
 xleg_v gvco_diode turn VCC VCC sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.6p as=4.6p pd=26u ps=26u
-xdio_v gvco_diode gvco_diode VSS VSS sg13_lv_nmos w=20u l=0.3u ng=1 ad=5.4p as=5.4p pd=40.6u ps=40.6u
+xdio_v gvco_diode gvco_diode VSS VSS sg13_lv_nmos w=20.4u l=0.3u ng=2 ad=2.8p as=5.5p pd=21.4u ps=42.8u  ; 10.2 um fingers, as the VCO tail has
 * Each tail gate is fed through a resistor, so that its current rises over a few tenths
 * of a nanosecond (0.35 kohm into the 0.6 pF VCO tail gate). The swing then no longer overshoots
 * at enable before the tail node has risen with it, which lifted Vce to 1.616 V at ff_cold.
@@ -79,16 +79,13 @@ xvbb_rb rep_em VSS VSS rppd w=2u l=5u
 xvbb_c VBB VSS cap_cmim w=10u l=10u
 
 * VARACTOR GATE BIAS
-* A replica of its own at half the VBB replica's current, so VVAR sits about 35 mV under VBB.
-* Fed from VBB, the gates' charge at enable pulled VBB 30 mV low while the swing was
-* already full, which lifted the VCO pair's Vce to 1.585 V at ff_cold.
-xvar_sw var_top rep_off VCC VCC sg13_hv_pmos w=20u l=0.45u ng=4 ad=5p as=5p pd=28u ps=28u
-xvar_rt var_top var_mid VSS rppd w=1u l=1.2u
-xvar_rs var_mid VVAR VSS rppd w=2u l=2.6u
-xvar_hold VCC VVAR VSS rhigh w=0.5u l=15u
-xvar_q VVAR VVAR var_em VSS npn13G2 Nx=1
-xvar_rb var_em VSS VSS rppd w=1u l=5u
-xvar_c VVAR VSS cap_cmim w=10u l=10u
+* 0.82 VCC from a plain divider. A tap that follows Vbe sat near 0.91 V at ss_hot, where the
+* gate's trough inverted the varactor above VTUNE 1.0 V and the tuning folded back.
+* A VTUNE step kicks both gates the same way, so VVAR is kept stiff (0.2 kohm, 7.3 pF).
+xvar_sw var_top rep_off VCC VCC sg13_hv_pmos w=240u l=0.45u ng=48 ad=60p as=60p pd=336u ps=336u
+xvar_rt var_top VVAR VSS rppd w=4u l=3.3u
+xvar_rb VVAR VSS VSS rppd w=4u l=18.65u
+xvar_c VVAR VSS cap_cmim w=70u l=70u
 
 * WIRE LOADS
 xw_turn turn VSS cparasitic c=15f

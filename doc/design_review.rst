@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation
-against the kit's model cards. A second reading of the plan added two cases. Each
+against the kit's model cards. A second reading of the plan added two cases, and a
+reading of the first drawn core (rows 25 to 31) added seven more, each with a short run
+beside a CI build of that core. Each
 finding below is kept with the test or run that covers it now, or with the reason why
 none does yet. "Pending" means the covering part is on the pending list in
 ``signoff/pending``.
@@ -202,8 +204,9 @@ none does yet. "Pending" means the covering part is on the pending list in
      - The ``pushing`` bench prints the pushing at band code 2 and 0.6 V. Two varactor
        biases set by IREF were tried. The first settled too slowly, and the second halved
        the pushing but no longer tracked the process, which took 260 MHz from the
-       coverage margins. The gates take VVAR from a replica of their own, which follows
-       VCC as VBB does.
-     - ``pushing`` figure ``pushing_ghz_per_v``, -0.77 GHz/V at tt, from a ``signoff sim``
-       of the pushing bench on 3a8d85b outside CI.
-
+       coverage margins. The varactor's fold at ss_hot (row 29) then moved VVAR to about
+       0.82 VCC, which raised the pushing again. Not mended: a VVAR that holds still with
+       VCC would help the pushing, the fold and the oxide together.
+     - ``pushing`` figure ``pushing_ghz_per_v``, -2.02 GHz/V at tt, from a ``signoff sim``
+       of the pushing bench outside CI on the work tree of this change (the pushing bench
+       holds the extracted core without the straps).

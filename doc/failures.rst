@@ -409,3 +409,120 @@ went.
 The CI run of 3a8d85b, on a fresh clone with an empty HOME, took 120.4 CPU-minutes and
 1013 s on 8 cores. By its ngspice runs' own times the sweep took 49 minutes, the chain 33,
 the divider 10 and the start-up 7.5.
+
+Core wiring in the tank
+-----------------------
+
+The first drawn core reached its tank capacitors through a 59 um TopMetal1 riser and its
+outputs through 110 um of TopMetal2, about 57 and 87 pH a side, which Magic's extraction
+does not show. The core was redrawn twice, and the strap estimates of ``measure/straps.py``
+are now inserted in every bench that carries it (``doc/core_straps.rst``).
+
+- First redraw: the VCO capacitors in a cluster on the collector strip, OUTP and OUTN on the
+  buffer's collector strip, VSS stacked under the tails. The VCO collector strap came to
+  6.2 pH a side and the buffer's input feed to 25.6 pH, since the input caps stayed at the
+  buffer and TP/TN reached them on 44.5 um of TopMetal2 over the VCO stage.
+- Second pass: the VCO tail in 24 fingers of half the width, which halves its height, the
+  feed 9.8 um wide beside the buffer trim, and wider coupling bars. The input feed fell to
+  10.1 pH and the VCO couplings from 13.8 to 9.4 pH.
+- The VCO collector strap is now taken to the area-weighted mean distance of the cluster's
+  capacitors, 4.2 pH a side, against our aim of 3.5 pH. The path to the cluster's centroid
+  would give about 3.3 pH, but it is no longer the longer path since the trim moved below
+  the strip. The input feed (10.1 pH) and the cross couplings (14.2 pH) stay above our aim
+  of 4 pH for a buffer path. Moving the cluster between the VCO collectors and the buffer
+  bases would shorten the feed, but the band switches and varactors sit on the axis beyond
+  the cluster and would then need about 35 um more of Metal4 each. These figures are
+  simulated, not waived: every bench that holds the core carries them.
+
+Tail current off after the VCO tail was split
+---------------------------------------------
+
+Drawn in 10.2 um fingers against the bias block's single 20 um diode finger, the VCO tail ran
+below its ratio, and the ``core_vco`` bench's swing fell from 865 to 717 mV at tt and to
+426 mV at ss_hot, under its 450 mV row. The narrow-width effect again set the two finger
+widths apart. The VCO leg's diode now has two 10.2 um fingers, which gave 836 mV at tt and
+496 mV at ss_hot.
+
+Tuning folded at ss_hot, and the varactor oxide at ff_cold
+----------------------------------------------------------
+
+The varactor gates sat near VBB, about 0.94 V at ss_hot in oscillation, and the gate's
+trough inverted the varactor above VTUNE 1.0 V, so the tuning turned back. The gate's crest
+against its well, at VTUNE 0, must also stay under the lv oxide's 1.6 V. Both edges move with
+the tank swing, which is about twice as large at ff_cold in band code 0 (1.23 V differential)
+as at ss_hot (0.60 V). Figures below come from ``sweep`` runs of the drawn core with the
+straps and the wires at the corner.
+
+- First attempt: VVAR at 0.85 VCC from a divider behind its own switch, with the coupling
+  (14.2 um) carrying 0.61 of the swing to the gate. Tuning was monotonic everywhere (least
+  Kvco 0.22 GHz/V at ss_cold), but the crest reached 1.599 V at tt and 1.720 V at ff_cold in
+  band code 0. The switch was first 40 um wide, and its on resistance put VVAR at 0.80 to
+  0.82 of VCC before it was widened.
+- Second attempt: VVAR at 0.80 VCC and a 13.8 um coupling on a 32 um varactor, 0.54 of the
+  swing at the gate. The crest at ff_cold fell to 1.593 V, but band code 0 turned back there
+  from 43.242 to 43.234 GHz between 1.0 and 1.2 V, and the coverage lost range.
+- Third attempt: VVAR at 0.81 to 0.82 VCC and a 44 um varactor behind the same coupling,
+  about 0.47 of the swing at the gate. In probe runs of band codes 0 and 3 the crest at
+  ff_cold was 1.575 V, and band code 0 still rose by 0.47 GHz/V at its top. The larger
+  varactor keeps the tuning range, and is drawn in two halves with a well tap between them
+  (LU.a).
+
+Tuning stairs not settled
+-------------------------
+
+The stairs of 1 ns opened their windows with VTUNE 28 % short of its step. A VTUNE step also
+kicks both varactor gates by about 35 mV, and they return to VVAR through their feeds, while
+the charge they pass lifts VVAR itself by 5 to 8 mV. Residues below are the largest of
+VTUNE and the gates as a share of their final values, from ``sweep`` runs at ss_hot.
+
+- Stairs of 2.5 ns with 3.3 kohm feeds left up to 2.8 %. The gates settled with about
+  1.4 ns.
+- The feeds went to 1.7 kohm, which costs about 5 % of the tank's conductance, and VVAR to
+  0.4 kohm with 3.7 pF. Stairs of 2.0, 2.6 and 3.2 ns left 2.4, 1.36 and 1.01 %.
+- The larger varactor of the oxide's third attempt (see above) takes half a stair's step on
+  each gate, and the charge lifted VVAR by 10 to 13 mV, which then decayed over about 4 ns
+  (probe of band code 0 at ss_hot). VVAR is now 0.2 kohm with 7.3 pF, and the gate feeds
+  1 kohm. With stairs of 3.6 ns the largest residue was then VTUNE itself on its first step,
+  1.35 % of 0.2 V at tt, since the varactors put about 0.6 pF on the 1 kohm source.
+- The stairs are now 3.7 ns, measured over their last 0.5 ns, which gives the first step
+  3.2 ns, about five time constants of VTUNE. The ``tuning_settled`` row holds the residue
+  to 1 %.
+
+Re-centring on converged frequencies
+------------------------------------
+
+Trap at 1 ps reads the tank 0.23 to 0.41 % low. The sweep now reruns the stair nearest
+38.5 GHz at 1 ps and at 0.25 ps from the operating point, and scales every stair by that
+ratio, with the error growing as the square of the frequency. The redrawn core also has less
+wire capacitance, and the first redraw ran 4 % high (40.0 GHz at tt, band code 1, 0.3 V).
+Its sweep at ss_hot covered 35.37 to 40.72 GHz and at ff_cold began at 39.21 GHz, a spread
+of 10.9 % between the corners where the plan had 8.5 %. With the 150 MHz aims, the four
+bands then had 0.4 % of spare range.
+
+- The bank caps grew by 12 % in capacitance (6.25 and 8.9 um) to widen the range, and the
+  trim went to 11.9 um. ss_hot then reached 39.19 GHz and ff_cold began at 37.64 GHz.
+- The varactor of the oxide's third attempt moved the tank again. Probe runs of band codes 0
+  and 3 put the ss_hot top at 39.25 GHz and the ff_cold bottom near 37.17 GHz, and the trim
+  went to 10.95 um, which moves both up by about 0.75 % to leave about 400 MHz beyond each
+  aim.
+- Outside CI, a ``sweep`` of band codes 0 and 3 at tt (stairs of 3.6 ns) with
+  ``--check 0.125e-12`` reran the
+  stair farthest from the ratio's reference (band code 3 at 0 V, 3.2 GHz away) at 0.125 ps.
+  The corrected 1 ps figure, 35.6053 GHz, was 0.022 % under the 0.125 ps run's 35.6130 GHz.
+
+Sweep stopped at ff_cold on the time step
+-----------------------------------------
+
+The first ``sweep`` of the final circuit at ff_cold stopped 0.49 ns into band code 0 with
+'timestep too small' in the cross pair (trap, reltol 1e-3), as an earlier core did under
+gear. The same deck ran at reltol 5e-4, which costs about 1.3 times as much. The sweep now
+reruns a band code at reltol 5e-4 only when trap stops that way, and prints that it did.
+
+Sweep cost with settled stairs
+------------------------------
+
+Settled stairs made each band run about 2.7 times as long. The sweep no longer carries the
+divider's stages after the first, nor the converter, which cost most of its run and load
+nothing that the buffer sees. A 5 ns probe at tt took 42.6 s with the whole macro and 27.2 s
+without them. TEST low runs only at the band codes with a stair in 38.0 to 39.0 GHz.
+

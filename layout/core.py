@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 
@@ -8,33 +9,61 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 # DEVICE SIZES
-# Copied from cells/vco.sp and cells/buffer.sp. MOS are (w, l, fingers) in um,
-# rppd (w, l), cap_cmim the side of a square plate, npn13G2 its Nx.
-SIZES = {
-    "vco_pair": 4,
-    "vco_tail": (245, 0.3, 12),
-    "vco_coupling": 8.0,
-    "vco_base_res": (0.5, 4),
-    "varactor_cap": 14.2,
-    "varactor": (24, 0.5, 24),
-    "varactor_res": (0.5, 6),
-    "band0_cap": 5.9,
-    "band0_switch": (46, 0.13, 10),
-    "band0_res": (0.5, 20),
-    "band1_cap": 8.4,
-    "band1_switch": (92, 0.13, 20),
-    "band1_res": (0.5, 20),
-    "vco_trim": 11.1,
-    "buf_input_cap": 6.8,
-    "buf_base_res": (0.5, 4),
-    "buf_pair": 8,
-    "buf_tail": (580, 0.3, 28),
-    "cross_pair": 4,
-    "cross_cap": 6.0,
-    "cross_res": (0.5, 4),
-    "cross_tail": (230, 0.3, 12),
-    "buf_trim": 13.8,
-}
+def read_cells(paths):
+    """Instance lines of the cell netlists as {(cell, instance): (model, params)}."""
+    found = {}
+    cell = None
+    for path in paths:
+        for line in open(path):
+            words = line.split(";")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                cell = words[1]
+            elif words[0].lower() == ".ends":
+                cell = None
+            elif cell and words[0].lower().startswith("x"):
+                params = dict(word.split("=", 1) for word in words if "=" in word)
+                nodes = [word for word in words[1:] if "=" not in word]
+                found[(cell, words[0])] = (nodes[-1], {key.lower(): value for key, value in params.items()})
+    return found
+
+
+def um(value):
+    scale = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    if value[-1] in scale:
+        return float(value[:-1]) * scale[value[-1]]
+    return float(value) * 1e6
+
+
+def size(cells, cell, instance):
+    model, params = cells[(cell, instance)]
+    if model.startswith("npn13"):
+        return int(params["nx"])
+    if model == "cap_cmim":
+        side, other = um(params["w"]), um(params["l"])
+        if side != other:
+            raise SystemExit(f"{cell}.{instance}: only square MIM plates are drawn")
+        return side
+    if model == "rppd":
+        return (um(params["w"]), um(params["l"]))
+    return (um(params["w"]), um(params["l"]), int(params.get("ng", "1")))
+
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CELLS = read_cells([os.path.join(ROOT, "cells", "vco.sp"), os.path.join(ROOT, "cells", "buffer.sp")])
+SIZES = {name: size(CELLS, cell, instance) for name, cell, instance in (
+    ("vco_pair", "vco", "xq1"), ("vco_tail", "vco", "xmt"), ("vco_coupling", "vco", "xcc1"),
+    ("vco_base_res", "vco", "xrb1"), ("varactor_cap", "vco", "xcv1"), ("varactor", "vco", "xmv1"),
+    ("varactor_res", "vco", "xrv1"), ("band0_cap", "vco", "xcb0p"), ("band0_switch", "vco", "xmb0"),
+    ("band0_res", "vco", "xrb0p"), ("band1_cap", "vco", "xcb1p"), ("band1_switch", "vco", "xmb1"),
+    ("band1_res", "vco", "xrb1p"), ("vco_trim", "vco", "xcf1"), ("buf_input_cap", "buffer", "xci1"),
+    ("buf_base_res", "buffer", "xri1"), ("buf_pair", "buffer", "xq1"), ("buf_tail", "buffer", "xmt"),
+    ("cross_pair", "buffer", "xq3"), ("cross_cap", "buffer", "xcx1"), ("cross_res", "buffer", "xrx1"),
+    ("cross_tail", "buffer", "xmx"), ("buf_trim", "buffer", "xcf1"))}
+for left, right in (("xq1", "xq2"), ("xcc1", "xcc2"), ("xcv1", "xcv2"), ("xcb0p", "xcb0n"), ("xcb1p", "xcb1n"), ("xcf1", "xcf2")):
+    if size(CELLS, "vco", left) != size(CELLS, "vco", right):
+        raise SystemExit(f"vco.{left} and vco.{right} differ, and the core is drawn mirrored")
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
@@ -42,6 +71,10 @@ LAYERS = {
     "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
     "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0),
 }
+NO_FILL = [8, 10, 30, 50, 67, 126, 134]  # layers whose datatype 23 blocks fill
+NO_FILL_FRONT = [1, 5]
+
+THICKNESS = {"m1": 0.42, "m2": 0.49, "m3": 0.49, "m4": 0.49, "m5": 0.49, "tm1": 2.0, "tm2": 3.0}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 # via above each metal: name, size, space, enclosure below, enclosure above
 VIAS = {
@@ -75,8 +108,9 @@ def via_array(name, size, space, x1, y1, x2, y2, mirror=True):
     pitch = size + space
     nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
     ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    x0 = (x1 + x2 - (nx - 1) * pitch - size) / 2
-    y0 = (y1 + y2 - (ny - 1) * pitch - size) / 2
+    # the first via on the grid, so that snapping keeps every space at the pitch
+    x0 = snap((x1 + x2 - (nx - 1) * pitch - size) / 2)
+    y0 = snap((y1 + y2 - (ny - 1) * pitch - size) / 2)
     for i in range(nx):
         for j in range(ny):
             x, y = round(x0 + i * pitch, 3), round(y0 + j * pitch, 3)
@@ -97,6 +131,19 @@ def stack(x1, y1, x2, y2, low, high, mirror=True):
 def label(layer, text, x, y):
     number, _ = LAYERS[layer]
     top.shapes(layout.layer(number, 25)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+def no_fill(x1, y1, x2, y2, layers=NO_FILL):
+    for layer in layers:
+        top.shapes(layout.layer(layer, 23)).insert(db.DBox(x1, y1, x2, y2))
+
+
+def no_fill_under(mims):
+    """Activ and GatPoly markers under the caps only, mirrored: over a device they
+    stop Magic from extracting it."""
+    for mim in mims:
+        for sign in (1, -1):
+            no_fill(sign * mim.left, mim.bottom, sign * mim.right, mim.top, NO_FILL_FRONT)
 
 
 def pcell(name, **params):
@@ -162,7 +209,8 @@ def gate_bar(x1, x2, y, mirror=False):
 # a Metal2 and Metal3 bus over the upper half of the fingers, gates a strap on
 # top. The bus runs out sideways under the emitter straps of its pair.
 def vss_bar(y0, half_width):
-    rect("m1", -half_width, y0, half_width, y0 + 1.4, False)
+    """VSS bar from DEPTH below y0 to 1.4 um above it, on Metal1 to Metal3, with taps."""
+    stack(-half_width, y0 - DEPTH, half_width, y0 + 1.4, "m1", "m3", False)
     count = int((2 * half_width - 6.0) / 8.0) + 1
     ptaps([8.0 * (i - (count - 1) / 2) - 0.5 for i in range(count)], y0 + 0.2)
 
@@ -258,6 +306,12 @@ def cap_at(side, x, y, mirror=True):
 
 
 
+def plate_box(mim):
+    """The MIM's outline with its PCell's TopMetal1, which reaches past the MIM at some sizes."""
+    metal = bbox(cap(mim.width()), "tm1").moved(mim.left, mim.bottom)
+    return db.DBox(min(mim.left, metal.left), min(mim.bottom, metal.bottom), max(mim.right, metal.right), max(mim.top, metal.top))
+
+
 def top_plate(mim, x1, y1, x2, y2, mirror=True):
     """TopMetal1 from the plate's centre to the box."""
     cx, cy = mim.center().x, mim.center().y
@@ -305,10 +359,18 @@ width, length, fingers = SIZES["buf_tail"]
 buf_half_size = (width / 2, length, fingers // 2)
 buf_half = mos(buf_half_size)
 cross_tail = mos(SIZES["cross_tail"])
+vco_tail_size = SIZES["vco_tail"]
+vco_tail = mos(vco_tail_size)
 buf_npn = pcell("npn13G2", Nx=SIZES["buf_pair"])
 cross_npn = pcell("npn13G2", Nx=SIZES["cross_pair"])
 vco_npn = pcell("npn13G2", Nx=SIZES["vco_pair"])
-varactor = mos(SIZES["varactor"], "pmos")
+# the varactor in two halves with an n-well tap between them, so that no P+ strip of a
+# wide device is out of latch-up reach of a tap (LU.a)
+width, length, fingers = SIZES["varactor"]
+if fingers % 2:
+    raise SystemExit("the varactor needs an even finger count to be drawn in two halves")
+varactor = mos((width / 2, length, fingers // 2), "pmos")
+TAP_GAP = 2.6
 switches = [mos(SIZES["band0_switch"]), mos(SIZES["band1_switch"])]
 
 
@@ -320,44 +382,83 @@ def base_left(cell):
     return min(box.left for box in shapes(cell, "m1") if box.width() > 2.0)
 
 
-
-
 GAP = 1.0
+DEPTH = 2.6  # VSS bars reach this far below their taps
+TM_SPACE = 2.2  # top metal spacing used throughout
 RISER = (2.575, 1.975)  # riser span left of the base bar's start, from npn()
+STRIP = 4.0  # height of the buffer's collector strip
+BAR = 2.9  # width of the buffer's TopMetal2 coupling bars
+COUPLING_BAR = 5.0  # width of the VCO's coupling bars
+COUPLING_GAP = 4.1  # between them, over the coupling cap
+ROW_GAP = 2.0  # between the tank cluster's rows
+TRIM_DROP = 8.0  # VCO trim cap below the collector strip
 
 # x of the right-hand devices
 cross_x = GAP - cross_npn.dbbox().left
 buf_x = max(cross_x + cross_npn.dbbox().right + GAP - buf_npn.dbbox().left,
             half(cross_tail) + 1.0 + half(buf_half) - bbox(buf_npn, "m2").center().x,
             cross_x + base_left(cross_npn) - RISER[1] + 1.0 + SIZES["cross_cap"] + 0.6 + 1.5 - base_left(buf_npn) + RISER[0])
-vco_x = GAP - vco_npn.dbbox().left
+# the coupling caps sit between the axis and the VCO pair's collectors
+coupling_x = 1.0
+vco_x = snap(max(GAP - vco_npn.dbbox().left,
+                 coupling_x + SIZES["vco_coupling"] + TM_SPACE - base_left(vco_npn) + 0.05))
 buf_emitter = bbox(buf_npn, "m2").moved(buf_x, 0)
 cross_emitter = bbox(cross_npn, "m2").moved(cross_x, 0)
 vco_emitter = bbox(vco_npn, "m2").moved(vco_x, 0)
 
 cross_riser_right = cross_x + base_left(cross_npn) - RISER[1]
 buf_riser_right = buf_x + base_left(buf_npn) - RISER[1]
-vco_riser_right = vco_x + base_left(vco_npn) - RISER[1]
 cross_cap_x = cross_riser_right + 1.0
 input_cap_x = buf_riser_right + 1.0
 buf_trim_x = input_cap_x + SIZES["buf_input_cap"] + 2.0
-coupling_x = vco_riser_right + 1.0
-strap_x = input_cap_x + SIZES["buf_input_cap"] / 2  # TN strap centre, down onto the buffer input cap
 
+# upper cluster row from the axis out: band0, band1 and varactor caps under their devices
 switch_half = max(half(cell) for cell in switches)
 band_res_x = [switch_half + 1.5, 0.0]
 band0_left = max(1.2, band_res_x[0] + 0.6 - SIZES["band0_cap"])
 band0_right = band0_left + SIZES["band0_cap"]
-band1_left = band0_right + 2.0
+# the PCell's TopMetal1 reaches past the MIM at some sizes, so TopMetal1 gaps are taken from it
+coupling_plate = bbox(cap(SIZES["vco_coupling"]), "tm1")
+band1_left = max(band0_right + 2.0, coupling_x + SIZES["vco_coupling"] + 1.6,
+                 coupling_x + coupling_plate.right + 1.7 - bbox(cap(SIZES["band1_cap"]), "tm1").left)
 band_res_x[1] = max(band1_left + 0.5, band_res_x[0] + 1.6)
 varactor_x = 1.8
-varactor_right = varactor_x + bbox(varactor, "activ").width()
-varactor_cap_x = band1_left + SIZES["band1_cap"] + 2.0
-gate_stack_x = max(varactor_right + 0.6, varactor_cap_x + 0.5)
-vco_trim_x = max(varactor_cap_x + SIZES["varactor_cap"], gate_stack_x + 1.4) + 2.0
-HW = max(vco_trim_x + SIZES["vco_trim"] + 2.6, buf_trim_x + SIZES["buf_trim"] + 2.6,
-         buf_emitter.center().x + half(buf_half) + 1.5)
-OUT_X = HW + 1.0  # OUTP trunk on TopMetal2, outside the VSS trunk
+varactor_half = bbox(varactor, "activ").width()
+varactor_right = varactor_x + 2 * varactor_half + TAP_GAP
+varactor_cap_x = band1_left + SIZES["band1_cap"] + 1.6
+# The gate stack rises from the gate strap inside the varactor's span where it can, so that a
+# wide varactor does not push its cap out of the cluster.
+gate_stack_x = varactor_cap_x + 0.5
+if gate_stack_x + 0.8 > varactor_right - 0.4:
+    gate_stack_x = varactor_right + 0.6
+if gate_stack_x + 1.3 > varactor_cap_x + SIZES["varactor_cap"]:
+    varactor_cap_x = gate_stack_x + 1.3 - SIZES["varactor_cap"]
+# lower cluster row: the trim cap beside the collector strap
+vco_collector_right = vco_x + max(box.right for box in shapes(vco_npn, "m1") if box.width() > 2.0)
+vco_trim_x = vco_collector_right + 1.2
+HW = max(vco_trim_x + SIZES["vco_trim"] + 3.4, varactor_cap_x + SIZES["varactor_cap"] + 3.4,
+         buf_trim_x + SIZES["buf_trim"] + 3.4, buf_emitter.center().x + half(buf_half) + 1.5)
+
+STRAPS = []
+GROUND = []
+TAIL_CURRENT = {"xvco.xmt": 4.71e-3, "xbuffer.xmt": 11.23e-3, "xbuffer.xmx": 4.5e-3}  # A at tt
+
+
+def segment(layer, length, width, mirror=None, sense="opposed"):
+    """One straight piece of a strap; mirror is the centre distance to the other side's piece."""
+    return {"layer": layer, "length_um": round(abs(length), 3), "width_um": round(width, 3),
+            "thickness_um": THICKNESS[layer], "mirror_um": None if mirror is None else round(abs(mirror), 3),
+            "mirror_sense": sense}
+
+
+def strap(name, side, net, terminals, segments, through=None):
+    """A strap a side. One in series with a coupling cap is entered at the base, on the cap's
+    far side, because the extraction renames caps but keeps the npn names."""
+    entry = {"name": f"{name}_{side}", "side": side, "net": net,
+             "terminals": [list(terminal) for terminal in terminals], "segments": segments}
+    if through:
+        entry["through"] = through
+    STRAPS.append(entry)
 
 
 # BUFFER TAILS
@@ -366,7 +467,7 @@ OUT_X = HW + 1.0  # OUTP trunk on TopMetal2, outside the VSS trunk
 # over it on Metal4 and Metal5 and their gate straps on Metal1, which clears
 # the cross tail's gate strap only because its fingers are 1.5 um shorter.
 vss_bar(0.0, HW)
-label("m1", "VSS", 0, 0.7)
+label("m3", "VSS", 0, 0.7 - DEPTH / 2)
 buf_bus, buf_gate_y = tail(0.0, buf_half_size, buf_emitter.center().x, (buf_emitter.left, buf_emitter.right))
 cross_bus, cross_gate_y = tail(0.0, SIZES["cross_tail"], 0.0, (-cross_emitter.right, cross_emitter.right))
 stack(buf_bus.left, buf_bus.bottom, buf_bus.right, buf_bus.top, "m3", "m5")
@@ -375,28 +476,52 @@ rect("m5", -buf_bus.right, buf_bus.bottom, buf_bus.right, buf_bus.top, False)
 rect("m1", -buf_emitter.center().x, buf_gate_y + 0.25, buf_emitter.center().x, buf_gate_y + 0.8, False)
 label("m1", "GBUF", 0, buf_gate_y + 0.5)
 label("m1", "GCROSS", 0, cross_gate_y + 0.5)
+bar = ("m1", "m2", "m3")
+GROUND.append({"name": "buffer_tail_half", "tail": "xbuffer.xmt", "current_a": TAIL_CURRENT["xbuffer.xmt"] / 2, "kelvin": [0.0, 0.7 - DEPTH / 2],
+               "segments": [segment(layer, buf_emitter.center().x + half(buf_half), 1.4 + DEPTH) for layer in bar]})
+GROUND.append({"name": "cross_tail", "tail": "xbuffer.xmx", "current_a": TAIL_CURRENT["xbuffer.xmx"] / 2, "kelvin": [0.0, 0.7 - DEPTH / 2],
+               "segments": [segment(layer, half(cross_tail), 1.4 + DEPTH) for layer in bar]})
 y = max(buf_gate_y, cross_gate_y) + 0.8
 
 # BUFFER PAIRS
+# Collectors on one strip a side, TopMetal1 and TopMetal2 over Metal3, with the
+# output port where the cross pair's collector meets the buffer pair's.
 origin = y + 0.8 - min(buf_npn.dbbox().bottom, cross_npn.dbbox().bottom)
 _, cross_collector, cross_riser, _ = npn(SIZES["cross_pair"], cross_x, origin, cross_bus, -1)
+buf_base_top = origin + max(box.top for box in shapes(buf_npn, "m1") if box.width() > 2.0 and box.bottom < 0)
 _, buf_collector, buf_riser, buf_outline = npn(SIZES["buf_pair"], buf_x, origin, buf_bus, -1)
 strip_y = cross_collector.top + 0.6
+strip = db.DBox(cross_collector.left, strip_y, buf_collector.right, strip_y + STRIP)
 rect("m3", cross_collector.left, cross_collector.bottom, buf_collector.right, strip_y + 2.0)
 for x in range(int(cross_collector.left * 10), int((buf_collector.right - 2.0) * 10), 35):
     stack(x / 10, strip_y, x / 10 + 2.0, strip_y + 2.0, "m3", "tm1")
-rect("tm1", cross_collector.left, strip_y, OUT_X + 4.0, strip_y + 2.0)
-stack(OUT_X, strip_y, OUT_X + 4.0, strip_y + 2.0, "tm1", "tm2")
+stack(strip.left, strip.bottom, strip.right, strip.top, "tm1", "tm2")
+port_x = (cross_collector.right + buf_collector.left) / 2
+label("tm2", "OUTP", port_x, strip.center().y)
+label("tm2", "OUTN", -port_x, strip.center().y)
+strap("buffer_collector", "n", "OUTN", [("Xbuffer_xq1", 0)],
+      [segment("tm2", buf_collector.center().x - port_x, STRIP)])
+strap("buffer_collector", "p", "OUTP", [("Xbuffer_xq2", 0)],
+      [segment("tm2", buf_collector.center().x - port_x, STRIP)])
+strap("cross_collector", "p", "OUTP", [("Xbuffer_xq3", 0)],
+      [segment("tm2", port_x - cross_collector.center().x, STRIP)])
+strap("cross_collector", "n", "OUTN", [("Xbuffer_xq4", 0)],
+      [segment("tm2", port_x - cross_collector.center().x, STRIP)])
 
 # BUFFER BASES AND CAPS
-junction_y = strip_y + 2.0 + 0.4
+junction_y = strip.top + 0.4
 resistor_y = junction_y + 1.2
-cap_y = strip_y + 2.0 + 2.2
+# the cross caps' top metal stubs reach 3.1 um from their centres, so small caps sit higher
+cap_y = strip.top + max(2.2, 3.4 + BAR - SIZES["cross_cap"] / 2)
 cross_cap = cap_at(SIZES["cross_cap"], cross_cap_x, cap_y)
 input_cap = cap_at(SIZES["buf_input_cap"], input_cap_x, cap_y)
 buf_trim = cap_at(SIZES["buf_trim"], buf_trim_x, cap_y)
 junction(cross_riser, junction_y, cross_cap)
 junction(buf_riser, junction_y, input_cap)
+riser_length = junction_y + 0.4 - (buf_base_top - 0.1)
+# the input riser is widened outward, away from the device
+rect("m2", buf_riser.left - 0.9, buf_riser.bottom, buf_riser.right, junction_y + 0.8)
+base_riser = segment("m2", riser_length, buf_riser.width() + 0.9, 2 * buf_riser.center().x - 0.9)
 vbb_pads = [base_resistor(SIZES["cross_res"], cross_riser, resistor_y),
             base_resistor(SIZES["buf_base_res"], buf_riser, resistor_y)]
 for pad in vbb_pads:
@@ -408,22 +533,40 @@ vbuf_y = resistor_y + 1.5
 rect("m3", -vbb_pads[1].right - 0.02, vbuf_y, vbb_pads[1].right + 0.02, vbuf_y + 0.4, False)
 rect("m3", vbb_pads[1].left - 0.02, vbuf_y, vbb_pads[1].right + 0.02, vbb_pads[1].top)
 label("m3", "VBUF", 0, vbuf_y + 0.2)
-# trim cap: plate to OUTP below, bottom plate out to the VSS trunk
-top_plate(buf_trim, buf_trim.center().x - 1.0, strip_y, buf_trim.center().x + 1.0, strip_y + 2.0)
+# trim cap: plate to the strip below, bottom plate out to the VSS trunk
+top_plate(buf_trim, min(buf_trim.center().x, strip.right) - 1.0, strip.bottom, buf_trim.center().x + 1.0, strip.top)
 rect("m5", buf_trim.right, buf_trim.center().y - 1.0, HW, buf_trim.center().y + 1.0)
-# cross caps: each takes the far side's collector node on TopMetal2
+
+# cross caps: each takes the far side's strip on TopMetal2, over the other's bar
 centre = cross_cap.center()
-rect("tm1", centre.x - 0.95, centre.y + 1.15, centre.x + 0.95, centre.y + 3.05, False)
-rect("tm1", -centre.x - 0.95, centre.y - 3.05, -centre.x + 0.95, centre.y - 1.15, False)
-via_array("tv2", 0.9, 1.06, centre.x - 0.45, centre.y + 1.65, centre.x + 0.45, centre.y + 2.55, False)
-via_array("tv2", 0.9, 1.06, -centre.x - 0.45, centre.y - 2.55, -centre.x + 0.45, centre.y - 1.65, False)
-rect("tm2", -OUT_X - 4.0, centre.y + 1.1, centre.x + 1.0, centre.y + 3.1, False)
-rect("tm2", -centre.x - 1.0, centre.y - 3.1, OUT_X + 4.0, centre.y - 1.1, False)
+drop = (centre.x + 1.0 + TM_SPACE, centre.x + 1.0 + TM_SPACE + BAR)
+bar_y = 1.1 + BAR / 2
+for sign in (1, -1):
+    rect("tm1", sign * centre.x - 0.95, centre.y + sign * bar_y - 0.95, sign * centre.x + 0.95, centre.y + sign * bar_y + 0.95, False)
+    via_array("tv2", 0.9, 1.06, sign * centre.x - 0.45, centre.y + sign * bar_y - 0.45,
+              sign * centre.x + 0.45, centre.y + sign * bar_y + 0.45, False)
+rect("tm2", -drop[1], centre.y + 1.1, centre.x + 1.0, centre.y + 1.1 + BAR, False)
+rect("tm2", -drop[1], strip.top - 0.5, -drop[0], centre.y + 1.1 + BAR, False)
+rect("tm2", -centre.x - 1.0, centre.y - 1.1 - BAR, drop[1], centre.y - 1.1, False)
+rect("tm2", drop[0], strip.top - 0.5, drop[1], centre.y - 1.1, False)
+crossing = centre.x + (drop[0] + drop[1]) / 2
+for side, net, device, plate in (("p", "xbuffer_cross_p", "Xbuffer_xq4", "OUTP xbuffer.xcx1"),
+                               ("n", "xbuffer_cross_n", "Xbuffer_xq3", "OUTN xbuffer.xcx2")):
+    strap("cross_coupling", side, net, [(device, 1)],
+          [segment("tm2", crossing, BAR, 2.2 + BAR, "aiding"),
+           segment("tm2", centre.y + bar_y - strip.center().y, BAR, drop[0] + drop[1])], plate)
 buf_top = cap_y + max(SIZES["cross_cap"], SIZES["buf_input_cap"], SIZES["buf_trim"]) + 0.6
+no_fill(-HW, strip.bottom - 8.0, HW, buf_top)
+no_fill_under([cross_cap, input_cap, buf_trim])
 
 # VCO TAIL AND PAIR
-vss_bar(buf_top + 0.6, HW)
-vco_bus, vco_gate_y = tail(buf_top + 0.6, SIZES["vco_tail"], 0.0, (-vco_emitter.right, vco_emitter.right))
+# the VCO's VSS bar and tail run under the buffer trim cap, which is taller than the input caps
+vco_bar_y = max(cross_cap.top, input_cap.top) + 0.6 + DEPTH
+vss_bar(vco_bar_y, HW)
+label("m3", "VSS", 0, vco_bar_y + 0.7 - DEPTH / 2)
+vco_bus, vco_gate_y = tail(vco_bar_y, vco_tail_size, 0.0, (-vco_emitter.right, vco_emitter.right))
+GROUND.append({"name": "vco_tail", "tail": "xvco.xmt", "current_a": TAIL_CURRENT["xvco.xmt"] / 2, "kelvin": [0.0, vco_bar_y + 0.7 - DEPTH / 2],
+               "segments": [segment(layer, half(vco_tail), 1.4 + DEPTH) for layer in bar]})
 label("m1", "GVCO", 0, vco_gate_y + 0.5)
 y = vco_gate_y + 0.8
 origin = y + 0.8 - vco_npn.dbbox().bottom
@@ -432,15 +575,16 @@ strip_y = vco_collector.top + 0.6
 rect("m3", vco_collector.left, vco_collector.bottom, vco_collector.right, strip_y + 2.0)
 for x in range(int(vco_collector.left * 10), int((vco_collector.right - 2.0) * 10), 35):
     stack(x / 10, strip_y, x / 10 + 2.0, strip_y + 2.0, "m3", "tm1")
-vco_strip_y = strip_y
-riser_x = varactor_cap_x + SIZES["varactor_cap"] / 2  # TN up through the varactor cap's plate
-rect("tm1", vco_collector.left, strip_y, max(strap_x, riser_x) + 1.0, strip_y + 2.0)
 
+# coupling caps over the base risers, bottom plate down to the riser
+row_a = strip_y + 2.0 + 2.2
+coupling = cap_at(SIZES["vco_coupling"], coupling_x, row_a)
 junction_y = strip_y + 2.0 + 0.4
-resistor_y = junction_y + 1.2
-coupling = cap_at(SIZES["vco_coupling"], coupling_x, strip_y + 2.0 + 2.2)
-junction(vco_riser, junction_y, coupling)
-pad = base_resistor(SIZES["vco_base_res"], vco_riser, resistor_y)
+junction_x = coupling.right - 1.4
+stack(junction_x, junction_y, junction_x + 0.8, junction_y + 0.8, "m2", "m5")
+rect("m5", junction_x, junction_y, junction_x + 0.8, coupling.bottom)
+rect("m2", junction_x, junction_y, vco_riser.right, junction_y + 0.8)
+pad = base_resistor(SIZES["vco_base_res"], vco_riser, junction_y + 2.0)
 pad_stack(pad, "m3")
 rect("m3", -pad.right, pad.bottom, pad.right, pad.top, False)
 # VBB spine down to the buffer's line
@@ -448,21 +592,82 @@ rect("m4", -0.3, buf_vbb_y - 0.2, 0.3, pad.top + 0.2, False)
 stack(-0.3, buf_vbb_y - 0.2, 0.3, buf_vbb_y + 0.5, "m3", "m4", False)
 stack(-0.3, pad.bottom - 0.2, 0.3, pad.top + 0.2, "m3", "m4", False)
 label("m4", "VBB", 0, pad.bottom)
-# coupling caps: each takes the far side's tank node on TopMetal2
+
+# TANK CLUSTER
+# Trim cap beside the collector strap, band and varactor caps above, all
+# under one TopMetal1 plate a side that starts on the collector strip.
+vco_trim = cap_at(SIZES["vco_trim"], vco_trim_x, max(strip_y - TRIM_DROP, buf_trim.top + 2.2))
+rect("m5", vco_trim.right, vco_trim.center().y - 1.0, HW, vco_trim.center().y + 1.0)
+row_b = max(coupling.top + ROW_GAP, vco_trim.top + ROW_GAP, row_a + coupling_plate.top + 1.7 - min(0.0, bbox(cap(SIZES["band0_cap"]), "tm1").bottom))
+band0 = cap_at(SIZES["band0_cap"], band0_left, row_b)
+# band1 and the varactor cap clear the coupling cap, so they sit lower, but above the collector strip
+row_c = max(vco_trim.top + 1.6, strip_y + 3.0)
+band1 = cap_at(SIZES["band1_cap"], band1_left, row_c)
+varactor_cap = cap_at(SIZES["varactor_cap"], varactor_cap_x, row_c)
+trim_plate, band0_plate, band1_plate, varactor_plate = (plate_box(mim) for mim in (vco_trim, band0, band1, varactor_cap))
+cluster_top = max(band0_plate.top, band1_plate.top, varactor_plate.top)
+plate_left = coupling_x + coupling_plate.right + 1.7
+# the plate covers every PCell plate whole, because a step of a few nm leaves a notch
+rect("tm1", plate_left, trim_plate.bottom, trim_plate.right, cluster_top)
+rect("tm1", band0_plate.left, band0_plate.bottom, varactor_plate.right, cluster_top)
+rect("tm1", max(band1_plate.left, plate_left), min(band1_plate.bottom, varactor_plate.bottom), varactor_plate.right, cluster_top)
+label("tm1", "TN", vco_collector.center().x, strip_y + 1.0)
+top.shapes(layout.layer(126, 25)).insert(db.DText("TP", db.DTrans(db.DVector(-vco_collector.center().x, strip_y + 1.0))))
+tank = [(mim, mim.width() * mim.height()) for mim in (vco_trim, band0, band1, varactor_cap)]
+total = sum(area for _, area in tank)
+# the trim cap sits below the strip and the rest above, so the path is the area-weighted
+# mean distance of the cap centres, which is never shorter than the path to their centroid
+along = sum(abs(mim.center().y - (strip_y + 1.0)) * area for mim, area in tank) / total
+across = sum(abs(mim.center().x - vco_collector.center().x) * area for mim, area in tank) / total
+plate_width = vco_trim.right - plate_left
+pieces = [segment("tm1", along, plate_width, 2 * (plate_left + plate_width / 2))]
+if across > 0.5:
+    pieces.append(segment("tm1", across, cluster_top - row_c))
+strap("vco_collector", "p", "TP", [("Xvco_xq1", 0)], pieces)
+strap("vco_collector", "n", "TN", [("Xvco_xq2", 0)], pieces)
+
+# coupling caps: each takes the far side's plate on TopMetal2
 centre = coupling.center()
-rect("tm1", centre.x - 0.95, centre.y + 1.15, centre.x + 0.95, centre.y + 3.05, False)
-rect("tm1", -centre.x - 0.95, centre.y - 3.05, -centre.x + 0.95, centre.y - 1.15, False)
+land = (plate_left + 0.05, plate_left + 1.95)
+# the stubs stay 1.64 um clear of band0 above the cap
+inner = min(COUPLING_GAP / 2, band0_plate.bottom - 1.7 - 1.9 - centre.y)
+if inner < 1.0:
+    raise SystemExit("the VCO coupling bars do not fit between the coupling cap and band0")
 for sign in (1, -1):
-    via_array("tv2", 0.9, 1.06, sign * centre.x - 0.45, centre.y + sign * 2.1 - 0.45,
-              sign * centre.x + 0.45, centre.y + sign * 2.1 + 0.45, False)
-    via_array("tv2", 0.9, 1.06, -sign * riser_x - 0.45, centre.y + sign * 2.1 - 0.45,
-              -sign * riser_x + 0.45, centre.y + sign * 2.1 + 0.45, False)
-rect("tm2", -riser_x - 1.0, centre.y + 1.1, centre.x + 1.0, centre.y + 3.1, False)
-rect("tm2", -centre.x - 1.0, centre.y - 3.1, riser_x + 1.0, centre.y - 1.1, False)
-vco_pair_top = max(coupling.top + 0.6, pad.top + 0.8)
+    rect("tm1", sign * centre.x - 0.95, centre.y + sign * inner, sign * centre.x + 0.95, centre.y + sign * (inner + 1.9), False)
+    via_array("tv2", 0.9, 1.06, sign * centre.x - 0.45, centre.y + sign * (inner + 0.5),
+              sign * centre.x + 0.45, centre.y + sign * (inner + 1.4), False)
+    via_array("tv2", 0.9, 1.06, -sign * land[1], centre.y + sign * (inner + 0.5),
+              -sign * land[0], centre.y + sign * (inner + COUPLING_BAR - 0.5), False)
+rect("tm2", -land[1], centre.y + inner, centre.x + 1.0, centre.y + inner + COUPLING_BAR, False)
+rect("tm2", -centre.x - 1.0, centre.y - inner - COUPLING_BAR, land[1], centre.y - inner, False)
+for side, net, device, plate in (("p", "xvco_base_n", "Xvco_xq2", "TP xvco.xcc1"),
+                               ("n", "xvco_base_p", "Xvco_xq1", "TN xvco.xcc2")):
+    strap("vco_coupling", side, net, [(device, 1)],
+          [segment("tm2", centre.x + (land[0] + land[1]) / 2, COUPLING_BAR, 2 * inner + COUPLING_BAR, "aiding")], plate)
+
+# buffer input caps: the plate comes down to them on TopMetal2, narrow beside
+# the buffer's trim cap and wide above it, so that it never crosses an output net
+centre = input_cap.center()
+narrow = (drop[1] + 2.1, buf_trim.left - 1.0)
+wide = (narrow[0], vco_trim.right - 0.6)
+step_y = buf_trim.top + 1.0
+landing = vco_trim.bottom + 1.0
+rect("tm1", centre.x - 2.5, centre.y - 1.0, centre.x + 2.5, centre.y + 1.0)
+via_array("tv2", 0.9, 1.06, centre.x - 2.0, centre.y - 0.5, centre.x + 2.0, centre.y + 0.5)
+rect("tm2", narrow[0], centre.y - 1.0, narrow[1], step_y)
+rect("tm2", wide[0], step_y, wide[1], landing + 1.0)
+via_array("tv2", 0.9, 1.06, wide[0] + 0.5, landing - 0.5, wide[1] - 0.5, landing + 0.5)
+feed_path = [segment("tm1", strip_y + 1.0 - landing, plate_width, 2 * (plate_left + plate_width / 2)),
+             segment("tm2", landing - step_y, wide[1] - wide[0], wide[0] + wide[1]),
+             segment("tm2", step_y - centre.y, narrow[1] - narrow[0], narrow[0] + narrow[1]), base_riser]
+strap("buffer_input", "p", "xbuffer_base_p", [("Xbuffer_xq1", 1)], feed_path, "TP xbuffer.xci1")
+strap("buffer_input", "n", "xbuffer_base_n", [("Xbuffer_xq2", 1)], feed_path, "TN xbuffer.xci2")
+no_fill(-HW, input_cap.bottom, HW, cluster_top + 0.6)
+no_fill_under([coupling, vco_trim, band0, band1, varactor_cap])
 
 # BAND SWITCHES
-a = vco_pair_top + 0.6
+a = cluster_top + 1.2
 rect("m1", -HW, a, HW, a + 1.4, False)
 ptaps([-2.5, 1.5], a + 0.2)
 y = a + 1.9
@@ -473,7 +678,7 @@ for cell_size, gate, reach in ((SIZES["band1_switch"], "BAND1", band_res_x[1]), 
     y += 0.9
 band_buses.reverse()
 res_top = a
-for k, x in enumerate(band_res_x):
+for k, (x, mim) in enumerate(zip(band_res_x, (band0, band1))):
     device = rppd(SIZES["band0_res" if k == 0 else "band1_res"])
     pads = shapes(device, "m1")
     offset_x, offset_y = x - (pads[0].left + pads[0].right) / 2, a + 0.7 - (pads[0].bottom + pads[0].top) / 2
@@ -483,10 +688,10 @@ for k, x in enumerate(band_res_x):
     lower, upper = band_buses[k]
     stack(x - 0.3, upper[0], x + 0.3, upper[1], "m2", "m4", False)
     stack(-x - 0.3, lower[0], -x + 0.3, lower[1], "m2", "m4", False)
-    rect("m4", x - 0.3, upper[0], x + 0.3, high.top, False)
-    rect("m4", -x - 0.3, lower[0], -x + 0.3, high.top, False)
+    rect("m4", x - 0.3, mim.top - 0.3, x + 0.3, high.top, False)
+    rect("m4", -x - 0.3, mim.top - 0.3, -x + 0.3, high.top, False)
+    stack(x - 0.3, mim.top - 0.3, x + 0.3, mim.top + 0.5, "m4", "m5")
     res_top = max(res_top, high.top)
-    band_buses[k] = (x, high.bottom)
 
 # VARACTORS
 yv = max(y, res_top) + 0.8
@@ -495,18 +700,23 @@ label("m1", "VTUNE", 0, yv + 0.5)
 ntap = pcell("ntap1", w="1u", l="1u")
 place(ntap, -0.5, yv, False)
 place(ntap, varactor_right + 1.5, yv)
+place(ntap, varactor_x + varactor_half + TAP_GAP / 2 - 0.5, yv)
 ya = yv + 1.3
-place(varactor, varactor_x, ya)
+halves = (varactor_x, varactor_x + varactor_half + TAP_GAP)
 strips = shapes(varactor, "m1")
-for strip in strips:
-    rect("m1", varactor_x + strip.left, yv + 0.5, varactor_x + strip.right, ya)
+for x in halves:
+    place(varactor, x, ya)
+    for piece in strips:
+        rect("m1", x + piece.left, yv + 0.5, x + piece.right, ya)
 height = bbox(varactor, "activ").height()
 rect("nwell", -(varactor_right + 2.8), yv - 0.3, varactor_right + 2.8, ya + height + 0.31, False)
 poly = bbox(varactor, "poly")
-gate_bar(varactor_x + poly.left, varactor_x + poly.right, ya + height, True)
+gate_bar(halves[0] + poly.left, halves[1] + poly.right, ya + height, True)
 gate_y = ya + height + 0.25
-rect("m1", varactor_x + poly.right, gate_y, gate_stack_x + 0.8, gate_y + 0.55)
+rect("m1", halves[1] + poly.right, gate_y, gate_stack_x + 0.8, gate_y + 0.55)
 stack(gate_stack_x, gate_y, gate_stack_x + 0.8, gate_y + 0.8, "m1", "m4")
+rect("m4", gate_stack_x, varactor_cap.top - 0.3, gate_stack_x + 0.8, gate_y + 0.8)
+stack(gate_stack_x, varactor_cap.top - 0.3, gate_stack_x + 0.8, varactor_cap.top + 0.5, "m4", "m5")
 
 # varactor gate feeds, turned along the row
 device = rppd(SIZES["varactor_res"])
@@ -519,39 +729,22 @@ far = db.DBox(rv_x - pads[-1].top, rv_y + pads[-1].left, rv_x - pads[-1].bottom,
 rect("m1", near.left, gate_y, gate_stack_x + 0.8, near.top)
 rect("m1", -far.right, far.bottom, far.right, far.top, False)
 label("m1", "VVAR", 0, (far.bottom + far.top) / 2)
+top_y = far.top + 0.6
 
-# VCO CAPS
-cap_y = rv_y + 0.7 + 1.2
-band0 = cap_at(SIZES["band0_cap"], band0_left, cap_y)
-band1 = cap_at(SIZES["band1_cap"], band1_left, cap_y)
-varactor_cap = cap_at(SIZES["varactor_cap"], varactor_cap_x, cap_y)
-vco_trim = cap_at(SIZES["vco_trim"], vco_trim_x, cap_y)
-for k, (x, low) in enumerate(band_buses):
-    rect("m4", x - 0.3, low, x + 0.3, cap_y + 0.5)
-    stack(x - 0.3, cap_y - 0.3, x + 0.3, cap_y + 0.5, "m4", "m5")
-rect("m4", gate_stack_x, gate_y, gate_stack_x + 0.8, cap_y + 0.5)
-stack(gate_stack_x, cap_y - 0.3, gate_stack_x + 0.8, cap_y + 0.5, "m4", "m5")
-rect("m5", vco_trim.right, vco_trim.center().y - 1.0, HW, vco_trim.center().y + 1.0)
+# SUPPLY TRUNKS
+# in pieces between the bars, whose own vias must not overlap the trunk's
+stack(HW - 2.0, 1.4, HW, vco_bar_y - DEPTH, "m1", "m5")
+stack(HW - 2.0, vco_bar_y + 1.4, HW, a + 1.4, "m1", "m5")
 
-# TANK BUS
-bus_y = cap_y + max(SIZES[name] for name in ("band0_cap", "band1_cap", "varactor_cap", "vco_trim")) + 2.2
-rect("tm1", band0.left, bus_y, HW, bus_y + 3.0)
-for mim in (band0, band1, varactor_cap, vco_trim):
-    top_plate(mim, mim.center().x - 1.0, mim.center().y, mim.center().x + 1.0, bus_y + 1.0)
-rect("tm1", strap_x - 1.0, input_cap.center().y, strap_x + 1.0, vco_strip_y + 2.0)
-rect("tm1", riser_x - 1.0, vco_strip_y, riser_x + 1.0, bus_y + 1.0)
-label("tm1", "TN", HW - 3.0, bus_y + 1.5)
-top.shapes(layout.layer(126, 25)).insert(db.DText("TP", db.DTrans(db.DVector(-HW + 3.0, bus_y + 1.5))))
-top_y = bus_y + 3.0
-
-# OUTPUT AND SUPPLY TRUNKS
-rect("tm2", OUT_X, cross_collector.top, OUT_X + 4.0, top_y)
-top.shapes(layout.layer(134, 25)).insert(db.DText("OUTP", db.DTrans(db.DVector(OUT_X + 2.0, top_y - 1.0))))
-top.shapes(layout.layer(134, 25)).insert(db.DText("OUTN", db.DTrans(db.DVector(-OUT_X - 2.0, top_y - 1.0))))
-stack(HW - 2.0, 0.0, HW, bus_y - 2.0, "m1", "m5")
-
+# OUTPUT
 output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"
 os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
 options = db.SaveLayoutOptions()
 options.gds2_write_timestamps = False
 layout.write(output, options)
+box = top.dbbox()
+report = {"generator": "layout/core.py", "gds": os.path.basename(output), "frequency_hz": 38.5e9,
+          "core_um": [round(box.width(), 3), round(box.height(), 3)], "straps": STRAPS, "ground": GROUND}
+with open(os.path.splitext(output)[0] + "_straps.json", "w") as stream:
+    json.dump(report, stream, indent=1)
+    stream.write("\n")

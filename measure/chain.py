@@ -1,7 +1,7 @@
 import math
 from pathlib import Path
 
-from . import spice, sweep, waves
+from . import extracted, spice, sweep, waves
 
 BENCH = Path("benches/chain.sp")
 COMPILED = Path("build/rtl/counter.vvp")
@@ -12,9 +12,8 @@ REF_FIRST = 9e-9
 REF_PERIOD = 25e-9
 DISABLE = 46e-9
 WATCH = 3e-9
-# The count and the divide ratio are judged against the frequency of the same run, so the
-# 0.7 % that gear loses at 1 ps against 0.5 ps moves neither.
 STEP = 1e-12
+BAND, TUNE = 2, 0.6
 WINDOW = (REF_FIRST, REF_FIRST + REF_PERIOD)
 READ_AT = DISABLE - 0.5e-9
 LOCK = (DISABLE - 2e-9, DISABLE)
@@ -76,18 +75,25 @@ def main():
     wrapper = folder / "logic.inc"
     wrapper.write_text((BENCH.parent / "logic.inc").read_text().replace("$ROOT/build/rtl/counter.vvp", "counter.vvp"))
 
-    vce = sweep.hbt_vce(BENCH, cells)
+    core = extracted.for_bench(header, cells, folder)
+    vce = sweep.hbt_vce(BENCH, core)
     saves = [f"v({node})" for node in PROBES] + [f"i({source})" for source in SUPPLIES] + sweep.vce_saves(vce)
     control = ["run", "wrdata chain.txt " + " ".join(saves[:len(PROBES) + len(SUPPLIES)]), *sweep.vce_control(vce)]
     timing = {"enable": ENABLE, "disable": DISABLE, "start": START, "ref_first": REF_FIRST, "ref_period": REF_PERIOD,
               "stop": DISABLE + WATCH, "step": STEP}
-    deck = spice.compose(BENCH, header, cells, {name: f"{value:.4g}" for name, value in timing.items()}, saves, control,
+    setting = {"band0": BAND & 1, "band1": BAND >> 1, "tune": TUNE}
+    deck = spice.compose(BENCH, header, core, {name: f"{value:.4g}" for name, value in (timing | setting).items()}, saves, control,
                          replace={"logic.inc": wrapper})
     log = spice.run(deck, folder, "chain", minutes=60)
     worst = sweep.worst_vce(log, vce)
 
+    # The output frequency is held to a fixed range, so it is scaled by the step ratio of the
+    # same band code and VTUNE held alone; the count and the divide ratio stay on this run's own.
     table = waves.read_table(folder / "chain.txt")
-    for name, value in (spice.supplies(table, header) | figures(table)).items():
+    found = spice.supplies(table, header) | figures(table)
+    ratio, _, fine = sweep.step_ratio(header, core, folder, {"band": BAND, "test": 1, "level": TUNE}, STEP)
+    found |= {"step_ratio": ratio, "fout_raw_ghz": found["fout_ghz"], "fout_ghz": sweep.corrected(found["fout_ghz"], ratio, fine)}
+    for name, value in found.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"vce_max_v = {worst[0]:.4f}")
     print(f"* highest Vce on {worst[1]}")

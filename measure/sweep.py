@@ -6,19 +6,19 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist, spice, tuning, waves
+from . import extracted, netlist, spice, tuning, waves
 
 BENCH = Path("benches/sweep.sp")
-STAIRS = [0.2 * step for step in range(7)]
-FIRST, STAIR, MEASURE = 3.0e-9, 1.0e-9, 0.7e-9
-# Trap at 1 ps reads the VCO 0.3 % lower than at 0.5 ps (ss_hot, band code 1), and the
-# output within 0.01 dB. The tank is centred with that offset in mind.
+RISE, STAIRS = 0.2, 7
+FIRST, STAIR, MEASURE = 2.5e-9, 3.7e-9, 0.5e-9
 STEP = 1e-12
 CENTRE, BAND_LOW, BAND_HIGH = 38.5, 38.0, 39.0
 LOCK_DEGREES = 10.0
-PROBES = ["xdut.tank_p", "xdut.tank_n", "outp", "outn", "vtune"]
+SETTLED = 0.01
+PROBES = ["tank_p", "tank_n", "outp", "outn", "vtune", "vvar"]
 KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
-TAILS = {"vco": "xdut.xcore.xvco.tail", "buffer": "xdut.xcore.xbuffer.tail", "cross": "xdut.xcore.xbuffer.cross_tail"}
+TAILS = {"vco": "xcore.xvco.tail", "buffer": "xcore.xbuffer.tail", "cross": "xcore.xbuffer.cross_tail"}
+GATES = {"p": "xcore.xvco.gate_p", "n": "xcore.xvco.gate_n"}
 SATURATION_MARGIN = 0.05
 
 
@@ -51,14 +51,14 @@ def worst_vce(log, vce):
     return max((spice.printed(log, f"vce_{index}"), path) for index, path in enumerate(vce))
 
 
-# TAILS
+# NETS BY SCHEMATIC PATH
 
-def tail_net(text, top, path):
-    """(node vector, MOS device vectors) of a tail net named by its schematic path.
+def resolve(text, top, path):
+    """(net vector, prefix, lines, vector) of a net named by its schematic path.
 
     Below the level where the netlist turns flat, the rest of the path is one net joined
-    by underscores (xvco.tail becomes xvco_tail). The devices are every kit MOS with drain
-    or source on the net, so an extraction that renumbers or splits the tail still reads.
+    by underscores (xvco.tail becomes xvco_tail). The prefix and lines are those of the
+    level that holds the net, and vector maps a node of those lines to its vector.
     """
     library = netlist.subcircuits(text)
     parts = path.lower().split(".")
@@ -80,8 +80,16 @@ def tail_net(text, top, path):
             raise netlist.NetlistError(f"{prefix}{name}: {len(nodes)} nodes for the {len(ports)} ports of {cell}")
         mapping = {port.lower(): vector(node) for port, node in zip(ports, nodes)}
         prefix, lines, parts = f"{prefix}{name.lower()}.", body, parts[1:]
+    return vector("_".join(parts)), prefix, lines, vector
 
-    net = vector("_".join(parts))
+
+def tail_net(text, top, path):
+    """(node vector, MOS device vectors) of a tail net named by its schematic path.
+
+    The devices are every kit MOS with drain or source on the net, so an extraction that
+    renumbers or splits the tail still reads.
+    """
+    net, prefix, lines, vector = resolve(text, top, path)
     devices = []
     for line in lines:
         name, nodes, cell = netlist.instance(line)
@@ -92,10 +100,12 @@ def tail_net(text, top, path):
     return net, devices
 
 
-def tail_probes(bench, cells):
-    text = netlist.read(cells, *netlist.included(bench), bench)
-    top = netlist.top_instances(Path(bench).read_text())
-    return {name: tail_net(text, top, path) for name, path in TAILS.items()}
+def gate_net(text, top, path):
+    """Node vector of a varactor gate net named by its schematic path, checked to exist."""
+    net, prefix, lines, vector = resolve(text, top, path)
+    if not any(net in map(vector, netlist.instance(line)[1]) for line in lines):
+        raise netlist.NetlistError(f"no device touches {net} (from {path})")
+    return net
 
 
 def tail_saves(tails):
@@ -138,25 +148,57 @@ def table_name(band, test):
     return f"sweep_band{band}_test{test}.txt"
 
 
-def stairs(table, tails=None):
-    """Per stair: VTUNE, VCO frequency in GHz, VCO amplitude in mV, output in dBm and phase drift in degrees,
-    then the tail figures where tails are given."""
+def ends(count, first=FIRST, stair=STAIR):
+    return [first + step * stair for step in range(count)]
+
+
+def settling(table, gates, start, level, frequency):
+    """(VTUNE residue, gate residue) as fractions when the window opens at start.
+
+    Each is a mean over the three cycles before start, because the varactors put the
+    tank's second harmonic on VTUNE. VTUNE is held against its source level, or against one
+    0.2 V step at 0 V. The gates hang on VVAR through resistors alone, so their mean settles
+    at VVAR's operating point, read at the run's first sample.
+    """
     time = table["time"]
-    vco = table["v(xdut.tank_p)"] - table["v(xdut.tank_n)"]
+    cycles = 3 / frequency
+    _, tune = waves.window(time, table["v(vtune)"], start=start - cycles, stop=start)
+    residue_tune = abs(float(tune.mean()) - level) / max(abs(level), RISE)
+    final = float(table["v(vvar)"][0])
+    residue_gate = 0.0
+    for net in gates:
+        _, gate = waves.window(time, table[f"v({net})"], start=start - cycles, stop=start)
+        residue_gate = max(residue_gate, abs(float(gate.mean()) - final) / final)
+    return residue_tune, residue_gate
+
+
+def stairs(table, levels, tails=None, gates=None, first=FIRST, stair=STAIR):
+    """Per stair: VTUNE, VCO frequency in GHz, VCO amplitude in mV, output in dBm and phase drift in degrees,
+    then the tail figures where tails are given, and the settling residues and the varactor
+    gate's highest voltage against its well where gates are given."""
+    time = table["time"]
+    vco = table["v(tank_p)"] - table["v(tank_n)"]
     out = table["v(outp)"] - table["v(outn)"]
-    rows = []
-    for step, _ in enumerate(STAIRS):
-        stop = FIRST + step * STAIR
+    rows, previous = [], first - MEASURE
+    for level, stop in zip(levels, ends(len(levels), first, stair)):
         start = stop - MEASURE
         _, tune = waves.window(time, table["v(vtune)"], start=start, stop=stop)
         frequency = waves.frequency(time, vco, start, stop)
-        rows.append({
+        row = {
             "vtune": float(tune.mean()),
             "f_ghz": frequency / 1e9,
             "vco_amp_mv": 1e3 * waves.amplitude(time, vco, start, stop),
             "pout_dbm": waves.power_dbm(waves.fundamental(time, out, start, stop, waves.frequency(time, out, start, stop))),
             "drift_deg": waves.phase_drift(time, vco, out, start, stop),
-        } | (tail_figures(table, tails, start, stop) if tails else {}))
+        }
+        if tails:
+            row |= tail_figures(table, tails, start, stop)
+        if gates:
+            row["tune_residue"], row["gate_residue"] = settling(table, gates, start, level, frequency)
+            _, well, *nets = waves.window(time, table["v(vtune)"], *(table[f"v({net})"] for net in gates), start=previous, stop=stop)
+            row["oxide_v"] = float(max((gate - well).max() for gate in nets))
+        rows.append(row)
+        previous = stop
     return rows
 
 
@@ -166,42 +208,129 @@ def least_margin(points):
                for point in points for name in TAILS)
 
 
+def least_slope(points):
+    """(least Kvco in GHz/V between neighbouring stairs of one band and TEST state, where)."""
+    runs = {}
+    for point in points:
+        runs.setdefault((point["band"], point["test"]), []).append(point)
+    found = []
+    for (band, test), run in runs.items():
+        run = sorted(run, key=lambda point: point["vtune"])
+        if len(run) < 2:
+            raise waves.MeasureError(f"band {band}, TEST {test} has one stair, too few for a slope")
+        for low, high in zip(run[:-1], run[1:]):
+            slope = (high["f_ghz"] - low["f_ghz"]) / (high["vtune"] - low["vtune"])
+            found.append((slope, f"band {band}, TEST {test}, VTUNE {low['vtune']:.2f} to {high['vtune']:.2f} V"))
+    if not found:
+        raise waves.MeasureError("no stairs")
+    return min(found)
+
+
+def in_band_codes(points):
+    """Band codes with a stair from BAND_LOW to BAND_HIGH GHz, or whose span crosses that range."""
+    spans = tuning.band_spans([(point["band"], point["vtune"], point["f_ghz"]) for point in points])
+    return sorted(band for band, (low, high) in spans.items() if low <= BAND_HIGH and high >= BAND_LOW)
+
+
+# STEP ERROR
+
+def corrected(frequency, ratio, reference):
+    """Frequency scaled by the step ratio measured at reference, with the error growing as f squared,
+    as the trapezoidal rule's phase error does."""
+    return frequency * (1 + (ratio - 1) * (frequency / reference) ** 2)
+
+
+OPTIONS, TIGHTER = ".options method=trap reltol=1e-3", ".options method=trap reltol=5e-4"
+
+
+def run(deck, folder, name):
+    """spice.run, once more at half the reltol where trap stops on 'timestep too small'.
+
+    The start from the operating point with the tails on is violent, and at ff_cold one band
+    code in a few stops in the cross pair within the first nanosecond. The rerun is printed.
+    """
+    try:
+        return spice.run(deck, folder, name)
+    except waves.MeasureError as error:
+        if "timestep too small" not in str(error).lower() or deck.count(OPTIONS) != 1:
+            raise
+    print(f"* {name} stopped on 'timestep too small' and was run again with reltol 5e-4")
+    return spice.run(deck.replace(OPTIONS, TIGHTER), folder, name)
+
+
+def held_frequency(header, cells, folder, point, step, name, stair=STAIR):
+    """Frequency in GHz of one stair (band, test, level) held from the operating point at this step."""
+    probes = [f"v({node})" for node in ("tank_p", "tank_n", "outp", "outn", "vtune")]
+    params = {"band0": point["band"] & 1, "band1": point["band"] >> 1, "test": point["test"], "base": f"{point['level']:.4g}",
+              "rise": 0, "first": f"{FIRST:.4g}", "stair": f"{stair:.4g}", "step": f"{step:.4g}", "stop": f"{FIRST:.4g}"}
+    deck = spice.compose(BENCH, header, cells, params, probes, ["run", f"wrdata {name}.txt " + " ".join(probes)])
+    run(deck, folder, name)
+    table = waves.read_table(Path(folder) / f"{name}.txt")
+    return stairs(table, [point["level"]], stair=stair)[0]["f_ghz"]
+
+
+def step_ratio(header, cells, folder, point, step=STEP, jobs=1):
+    """(ratio, frequency at step, frequency at a quarter of it) of one stair held from the operating point."""
+    with ThreadPoolExecutor(jobs) as pool:
+        coarse, fine = pool.map(lambda case: held_frequency(header, cells, folder, point, *case), ((step, "step_full"), (step / 4, "step_quarter")))
+    return fine / coarse, coarse, fine
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Tuning sweep over every band code in both test states")
+    parser = argparse.ArgumentParser(description="Tuning sweep over every band code, TEST high, then TEST low in band")
     parser.add_argument("--bands", default="0,1,2,3")
-    parser.add_argument("--tests", default="1,0")
-    parser.add_argument("--jobs", type=int, default=1)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
+    parser.add_argument("--stair", type=float, default=STAIR, help="stair length in seconds")
     parser.add_argument("--step", type=float, default=STEP, help="maximum time step in seconds")
+    parser.add_argument("--check", type=float, default=0.0, help="also run the reference stair at this step, outside CI")
     options = parser.parse_args(argv)
     header, cells, folder = spice.environment()
-    vce = hbt_vce(BENCH, cells)
-    tails = tail_probes(BENCH, cells)
+    cells = extracted.for_bench(header, cells, folder)
+    text = netlist.read(cells, *netlist.included(BENCH), BENCH)
+    top = netlist.top_instances(BENCH.read_text())
+    vce = netlist.vce_expressions(text, top)
+    tails = {name: tail_net(text, top, path) for name, path in TAILS.items()}
+    gates = [gate_net(text, top, path) for path in GATES.values()]
 
-    probes = [f"v({node})" for node in PROBES] + spice.SUPPLY_PROBES + tail_saves(tails)
+    probes = [f"v({node})" for node in PROBES + gates] + spice.SUPPLY_PROBES + tail_saves(tails)
     saves = probes + vce_saves(vce)
-    timing = {"first": f"{FIRST:.4g}", "stair": f"{STAIR:.4g}", "step": f"{options.step:.4g}"}
+    levels = [RISE * step for step in range(STAIRS)]
 
-    def simulate(case):
-        test, band = case
+    def simulate(name, params, step, stop, control):
+        timing = {"first": f"{FIRST:.4g}", "stair": f"{options.stair:.4g}", "step": f"{step:.4g}", "stop": f"{stop:.4g}"}
+        deck = spice.compose(BENCH, header, cells, params | timing, saves, ["run", *control])
+        return run(deck, folder, name)
+
+    def band_run(band, test):
         # The run starts from the operating point with the tails already on, so the swing
-        # overshoots once as it starts; Vce is judged over the stairs, and the enable
-        # transient belongs to the chain bench.
-        control = ["run", f"wrdata {table_name(band, test)} " + " ".join(probes), *vce_control(vce, FIRST - MEASURE)]
-        deck = spice.compose(BENCH, header, cells, {"band0": band & 1, "band1": band >> 1, "test": test} | timing, saves, control)
-        return spice.run(deck, folder, f"sweep_band{band}_test{test}")
-
-    cases = [(test, band) for test in map(int, options.tests.split(",")) for band in map(int, options.bands.split(","))]
-    # one run at a time by default, since signoff already runs the corners side by side
-    with ThreadPoolExecutor(options.jobs) as pool:
-        logs = list(pool.map(simulate, cases))
+        # overshoots once as it starts; Vce is judged over the stairs.
+        name = f"sweep_band{band}_test{test}"
+        control = [f"wrdata {table_name(band, test)} " + " ".join(probes), *vce_control(vce, FIRST - MEASURE)]
+        log = simulate(name, {"band0": band & 1, "band1": band >> 1, "test": test, "base": 0, "rise": RISE},
+                       options.step, ends(STAIRS, stair=options.stair)[-1], control)
+        table = waves.read_table(folder / table_name(band, test))
+        rows = stairs(table, levels, tails, gates, stair=options.stair)
+        return worst_vce(log, vce), spice.supplies(table, header), [{"band": band, "test": test} | row for row in rows]
 
     points, supplies, worst = [], [], (-math.inf, "")
-    for (test, band), log in zip(cases, logs):
-        worst = max(worst, worst_vce(log, vce))
-        table = waves.read_table(folder / table_name(band, test))
-        supplies.append(spice.supplies(table, header))
-        for row in stairs(table, tails):
-            points.append({"band": band, "test": test} | row)
+    high_codes = list(map(int, options.bands.split(",")))
+    for test, codes in ((1, high_codes), (0, None)):
+        if codes is None:
+            codes = in_band_codes([point for point in points if point["test"] == 1])
+        # two runs at a time, so that the slowest corner's sweep is not the whole CI run's length
+        with ThreadPoolExecutor(options.jobs) as pool:
+            runs = list(pool.map(lambda band: band_run(band, test), codes))
+        for band, (vce_found, supply, rows) in zip(codes, runs):
+            worst = max(worst, vce_found)
+            supplies.append(supply)
+            points += [row | {"level": level} for row, level in zip(rows, levels)]
+
+    # step ratio on the TEST-high stair nearest the centre
+    reference = min((point for point in points if point["test"] == 1), key=lambda point: abs(point["f_ghz"] - CENTRE))
+    ratio, coarse, fine = step_ratio(header, cells, folder, reference, options.step, options.jobs)
+    for point in points:
+        point["f_raw_ghz"] = point["f_ghz"]
+        point["f_ghz"] = corrected(point["f_ghz"], ratio, fine)
 
     with open(folder / "sweep_points.csv", "w", newline="") as stream:
         writer = csv.DictWriter(stream, fieldnames=list(points[0]))
@@ -210,9 +339,19 @@ def main(argv=None):
 
     for name in spice.SUPPLIES:
         print(f"{name} = {np.mean([run[name] for run in supplies]):.4f}")
+    print(f"step_ratio = {ratio:.6f}")
+    print(f"* step ratio from band {reference['band']} at VTUNE {reference['level']:.1f} V: {coarse:.4f} GHz at "
+          f"{options.step * 1e12:g} ps, {fine:.4f} GHz at {options.step * 0.25e12:g} ps")
+    if options.check:
+        # the stair farthest from the reference tests the correction's f squared growth too
+        other = max((point for point in points if point["test"] == 1), key=lambda point: abs(point["f_ghz"] - fine))
+        check = held_frequency(header, cells, folder, other, options.check, "step_check", options.stair)
+        print(f"* check on band {other['band']} at VTUNE {other['level']:.1f} V: corrected {other['f_ghz']:.4f} GHz, "
+              f"{check:.4f} GHz held at {options.check * 1e12:g} ps, {100 * (other['f_ghz'] / check - 1):+.3f} %")
     low, high = -math.inf, math.inf
     for test in sorted({point["test"] for point in points}, reverse=True):
         rows = [point for point in points if point["test"] == test]
+        print(f"* TEST {test}: band codes {', '.join(str(band) for band in sorted({row['band'] for row in rows}))}")
         span = tuning.coverage([(row["band"], row["vtune"], row["f_ghz"]) for row in rows], CENTRE)
         print(f"covered_low_test{test}_ghz = {span[0]:.4f}")
         print(f"covered_high_test{test}_ghz = {span[1]:.4f}")
@@ -227,6 +366,15 @@ def main(argv=None):
     print(f"locked_min = {int(all(point['drift_deg'] < LOCK_DEGREES for point in points))}")
     print(f"drift_max_deg = {max(point['drift_deg'] for point in points):.2f}")
     print(f"vco_amp_min_mv = {min(point['vco_amp_mv'] for point in points):.1f}")
+    slope = least_slope(points)
+    print(f"kvco_min_ghz_per_v = {slope[0]:.4f}")
+    print(f"* least Kvco on {slope[1]}")
+    unsettled = max(points, key=lambda point: max(point["tune_residue"], point["gate_residue"]))
+    print(f"settle_residue_pct = {100 * max(unsettled['tune_residue'], unsettled['gate_residue']):.3f}")
+    print(f"* largest residue at band {unsettled['band']}, TEST {unsettled['test']}, VTUNE {unsettled['level']:.1f} V")
+    oxide = max(points, key=lambda point: point["oxide_v"])
+    print(f"varactor_oxide_v = {oxide['oxide_v']:.4f}")
+    print(f"* highest gate against well at band {oxide['band']}, TEST {oxide['test']}, VTUNE {oxide['level']:.1f} V")
     for name in TAILS:
         print(f"{name}_tail_v = {min(point[f'{name}_tail_v'] for point in points):.4f}")
         print(f"{name}_tail_ma = {min(point[f'{name}_tail_ma'] for point in points):.3f}")

@@ -135,22 +135,29 @@ def test_vce_saves_each_node_once():
     assert spice.printed("vce_1               =  1.543e+00 at=  3.1e-09\n", "vce_1") == 1.543
 
 
-def stair_table(frequencies, amplitude=0.5, output=0.4472, slip=0.0, third=0.0):
-    """VCO and buffer sines whose frequency steps at each stair's end; slip adds a beat to the output
-    and third a third harmonic."""
+def stair_table(frequencies, amplitude=0.5, output=0.4472, slip=0.0, third=0.0, kick=0.0):
+    """VCO and buffer sines whose frequency steps at each stair's end; slip adds a beat to the output,
+    third a third harmonic and kick a gate offset that decays with 1 ns after each step."""
     time = np.arange(0, sweep.FIRST + 6 * sweep.STAIR, 0.25e-12)
-    ends = sweep.FIRST + sweep.STAIR * np.arange(7)
-    frequency = np.array(frequencies)[np.minimum(np.searchsorted(ends, time), 6)]
+    ends = np.array(sweep.ends(7))
+    stair = np.minimum(np.searchsorted(ends, time), 6)
+    frequency = np.array(frequencies)[stair]
     phase = 2 * np.pi * np.cumsum(frequency) * 0.25e-12
-    tune = 0.2 * np.minimum(np.searchsorted(ends, time), 6)
+    tune = 0.2 * stair
     vco = amplitude * np.sin(phase)
     out = output * np.sin(phase + 1.0 + 2 * np.pi * slip * time) + third * np.sin(3 * phase)
-    return {"time": time, "v(xdut.tank_p)": vco / 2, "v(xdut.tank_n)": -vco / 2, "v(outp)": out / 2, "v(outn)": -out / 2, "v(vtune)": tune}
+    since = time - np.concatenate(([0.0], ends))[stair]
+    gate = 1.2 + kick * np.exp(-since / 1e-9) * (stair > 0) + 0.4 * np.sin(phase)
+    return {"time": time, "v(tank_p)": vco / 2, "v(tank_n)": -vco / 2, "v(outp)": out / 2, "v(outn)": -out / 2, "v(vtune)": tune,
+            "v(vvar)": np.full_like(time, 1.2), "v(gate_p)": gate, "v(gate_n)": gate}
+
+
+LEVELS = [0.2 * step for step in range(7)]
 
 
 def test_stairs_known_answers():
     frequencies = [38.0e9 + 0.25e9 * step for step in range(7)]
-    rows = sweep.stairs(stair_table(frequencies))
+    rows = sweep.stairs(stair_table(frequencies), LEVELS)
     assert [row["f_ghz"] for row in rows] == pytest.approx([f / 1e9 for f in frequencies], rel=2e-4)
     assert [row["vtune"] for row in rows] == pytest.approx([0.2 * step for step in range(7)], abs=0.01)
     assert all(row["vco_amp_mv"] == pytest.approx(500, rel=0.01) for row in rows)
@@ -159,14 +166,75 @@ def test_stairs_known_answers():
 
 
 def test_stairs_power_is_the_fundamental():
-    rows = sweep.stairs(stair_table([38.5e9] * 7, output=0.8944, third=0.15))
+    rows = sweep.stairs(stair_table([38.5e9] * 7, output=0.8944, third=0.15), LEVELS)
     assert all(row["pout_dbm"] == pytest.approx(6.02, abs=0.02) for row in rows)
 
 
 def test_stairs_see_a_beating_output():
-    rows = sweep.stairs(stair_table([38.5e9] * 7, slip=100e6))
-    # 100 MHz of beat slips 0.1 cycle a ns of the window
-    assert all(row["drift_deg"] == pytest.approx(36 * sweep.MEASURE / 1e-9, rel=0.1) for row in rows)
+    rows = sweep.stairs(stair_table([38.5e9] * 7, slip=100e6), LEVELS)
+    # 100 MHz of beat slips 0.1 cycle a ns, over the drive edges of the window less about two cycles
+    assert all(row["drift_deg"] == pytest.approx(36 * (sweep.MEASURE - 2 / 38.5e9) / 1e-9, rel=0.1) for row in rows)
+
+
+def test_stair_residue_of_a_decaying_gate_kick():
+    # 0.6 V decaying with 1 ns, averaged over the three cycles before the window opens
+    rows = sweep.stairs(stair_table([38.5e9] * 7, kick=0.6), LEVELS, gates=["gate_p", "gate_n"])
+    opens, span = sweep.STAIR - sweep.MEASURE, 3 / 38.5e9
+    expected = 0.6 * 1e-9 * (math.exp(-(opens - span) / 1e-9) - math.exp(-opens / 1e-9)) / span / 1.2
+    assert rows[0]["gate_residue"] < 1e-3
+    assert [row["gate_residue"] for row in rows[1:]] == pytest.approx([expected] * 6, rel=0.03)
+    assert all(row["tune_residue"] < 1e-3 for row in rows)
+    # the gate peaks at 1.2 V and its 0.4 V swing against the well at 0 V, then at each step
+    # with the whole kick on a well 0.2 V higher
+    assert rows[0]["oxide_v"] == pytest.approx(1.6, abs=0.01)
+    assert rows[3]["oxide_v"] == pytest.approx(1.6 + 0.6 - 0.6, abs=0.02)
+
+
+def test_stair_residue_of_a_late_vtune():
+    table = stair_table([38.5e9] * 7)
+    table["v(vtune)"] = table["v(vtune)"] - 0.01
+    rows = sweep.stairs(table, LEVELS, gates=["gate_p"])
+    # 10 mV short is 5 % of the first 0.2 V step and 1/120 of 1.2 V
+    assert rows[0]["tune_residue"] == pytest.approx(0.05, rel=0.01)
+    assert rows[6]["tune_residue"] == pytest.approx(0.01 / 1.2, rel=0.01)
+
+
+def test_stairs_need_their_gate_columns():
+    table = stair_table([38.5e9] * 7)
+    del table["v(gate_n)"]
+    with pytest.raises(KeyError):
+        sweep.stairs(table, LEVELS, gates=["gate_p", "gate_n"])
+
+
+def slope_points(first, second):
+    points = []
+    for band, frequencies in ((0, first), (1, second)):
+        points += [{"band": band, "test": 1, "vtune": 0.2 * step, "f_ghz": frequency} for step, frequency in enumerate(frequencies)]
+    return points
+
+
+def test_least_slope_in_both_orders():
+    rising, folding = [38.0, 38.2, 38.4], [39.0, 39.3, 39.28]
+    assert sweep.least_slope(slope_points(rising, folding)) == (pytest.approx(-0.1), "band 1, TEST 1, VTUNE 0.20 to 0.40 V")
+    assert sweep.least_slope(slope_points(folding, rising)) == (pytest.approx(-0.1), "band 0, TEST 1, VTUNE 0.20 to 0.40 V")
+    assert sweep.least_slope(slope_points(rising, [39.0, 39.5, 40.0]))[0] == pytest.approx(1.0)
+
+
+def test_least_slope_needs_two_stairs():
+    with pytest.raises(waves.MeasureError):
+        sweep.least_slope([{"band": 0, "test": 1, "vtune": 0.0, "f_ghz": 38.0}])
+
+
+def test_in_band_codes():
+    points = slope_points([37.0, 37.5, 38.1], [39.5, 40.0, 40.5]) + [{"band": 2, "test": 1, "vtune": 0.0, "f_ghz": 38.5}]
+    points += [{"band": 3, "test": 1, "vtune": v, "f_ghz": f} for v, f in ((0.0, 37.9), (0.2, 39.1))]
+    assert sweep.in_band_codes(points) == [0, 2, 3]
+
+
+def test_step_correction_grows_as_frequency_squared():
+    assert sweep.corrected(38.5, 1.004, 38.5) == pytest.approx(38.654)
+    assert sweep.corrected(2 * 38.5, 1.004, 38.5) == pytest.approx(77.0 * 1.016)
+    assert sweep.corrected(38.5, 1.0, 38.5) == 38.5
 
 
 def chain_table(count, done=True, carrier=38.5e9, ratio=128):
@@ -309,3 +377,25 @@ def margin_points(first, second):
 def test_least_margin_in_both_orders():
     assert sweep.least_margin(margin_points(30.0, 12.0)) == (12.0, "cross tail, band 1, TEST 1, VTUNE 0.40 V")
     assert sweep.least_margin(margin_points(12.0, 30.0)) == (12.0, "cross tail, band 0, TEST 1, VTUNE 0.40 V")
+
+
+def test_sweep_reruns_only_a_timestep_stop(monkeypatch):
+    decks = []
+
+    def stops_once(deck, folder, name):
+        decks.append(deck)
+        if len(decks) == 1:
+            raise waves.MeasureError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 4.9e-10")
+        return "log"
+
+    monkeypatch.setattr(spice, "run", stops_once)
+    deck = f"title\n{sweep.OPTIONS}\n.end\n"
+    assert sweep.run(deck, ".", "band0") == "log"
+    assert decks == [deck, deck.replace(sweep.OPTIONS, sweep.TIGHTER)]
+
+    def fails(deck, folder, name):
+        raise waves.MeasureError(f"{name}: measure f failed")
+
+    monkeypatch.setattr(spice, "run", fails)
+    with pytest.raises(waves.MeasureError, match="measure f failed"):
+        sweep.run(deck, ".", "band0")

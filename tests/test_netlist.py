@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import pytest
 
 from measure import netlist
@@ -132,3 +135,15 @@ def test_wire_loads_refuse_a_bad_netlist(text):
 def test_wire_loads_refuse_a_bad_mapping(ports):
     with pytest.raises(netlist.NetlistError):
         netlist.wire_loads(BUFFER + CORE, "xbuffer", ports)
+
+
+# BAND SWITCHES
+
+def test_band_switches_have_odd_finger_counts():
+    # an even count gives both outer strips to one bank node
+    library = netlist.subcircuits(Path("cells/vco.sp").read_text())
+    switches = [line for line in library["vco"][1] if line.split()[0].lower() in ("xmb0", "xmb1")]
+    assert len(switches) == 2
+    for line in switches:
+        fingers = int(re.search(r"\bng=(\d+)", line)[1])
+        assert fingers % 2 == 1, line

@@ -30,14 +30,31 @@ not the buffer would oscillate on its own.
 ```
 
 The core (cells `vco` and `buffer`, joined in `cells/core.sp`) is drawn by
-`layout/core.py` from the kit's PCells and extracted by `signoff` (capacitance only). The
+`layout/core.py` from the kit's PCells and extracted by `signoff`, which gives its
+capacitance only. At 38.5 GHz the core's own wiring is part of the tank, so the layout keeps
+every RF path short and wide: the VCO's varactor, band and trim capacitors sit in a cluster
+against the pair's collector strip, and the buffer's cross pair, trims and output ports sit
+on its own collector strip. The script writes the geometry of each RF strap beside the GDS,
+and `measure/straps.py` estimates each strap's inductance and resistance from it (table in
+`doc/core_straps.rst`, with the ground drop from each tail's Kelvin tap). The benches that
+carry the extracted core (sweep, start-up, chain and the core's own bench) insert those
+estimates between the pairs' terminals and the nets they reach, and scale the core's wire
+capacitance by the kit's `cap_cpara` at each corner, since signoff writes it at its nominal
+value (`measure/extracted.py`). Both stand-ins stay on the pending list as tool items. The
 tank lines stay lumped in `cells/lines.sp`, and `cells/erdilb.sp` joins every block with
 the pins below.
 
+signoff runs neither density nor antenna rules on the core. `make antenna` runs the kit's
+antenna deck on it once (the command is in the Makefile); it reported no violation on the
+core of this commit. The kit's density rules are not run, because a core this small cannot
+meet the metal densities without the fill of the level above. The kit's no-fill markers
+cover the tank and the RF straps.
+
 The bias block feeds three levels from one resistive replica on VCC. VBB biases the VCO
 and cross-pair bases, VBUF (one resistor step higher) the buffer's common-emitter bases,
-which keeps the buffer tail in saturation at 1.425 V and its Vce down at 1.575 V, and VVAR
-the varactor gates through a feed of their own. In power-down a high-value resistor holds
+which keeps the buffer tail in saturation at 1.425 V and its Vce down at 1.575 V. VVAR, the
+varactor gates' bias, is 0.85 VCC from a divider of its own, which keeps the varactor out of
+inversion up to VTUNE 1.2 V at ss_hot. In power-down a high-value resistor holds
 VBB near 0.75 V, so that the emitters float up and no HBT sees the full VCC. Each tail gate
 is fed through a resistor, so that the swing does not overshoot at enable.
 
@@ -162,7 +179,9 @@ the pending list in `signoff/pending`.
 | `make sim` | the whole circuit with the counter at typical, printing its figures |
 | `make bench BENCH=sweep CORNER=ss_hot` | one bench at one corner |
 | `make test` | the measurement tests |
-| `make gds` | the core's GDS in build/gds |
+| `make gds` | the core's GDS and its strap geometry in build/gds |
+| `make straps` | the strap and ground-drop table in doc/core_straps.rst |
+| `make antenna` | the kit's antenna deck on the core, failing on any violation |
 | `make core-png` | the picture of the core's layout in doc/ |
 | `make check` | the tests, the GDS, then `signoff run` on `signoff/core.toml` and `signoff/erdilb.toml` (the CI command) |
 | `make crossings` | the short benches at the crossing corners, outside CI |
