@@ -251,8 +251,9 @@ def run(deck, folder, name):
     """
     try:
         return spice.run(deck, folder, name)
-    except waves.MeasureError as error:
-        if "timestep too small" not in str(error).lower() or deck.count(OPTIONS) != 1:
+    except waves.MeasureError:
+        log = Path(folder) / f"{name}.log"
+        if not log.is_file() or "timestep too small" not in log.read_text().lower() or deck.count(OPTIONS) != 1:
             raise
     print(f"* {name} stopped on 'timestep too small' and was run again with reltol 5e-4")
     return spice.run(deck.replace(OPTIONS, TIGHTER), folder, name)

@@ -379,23 +379,26 @@ def test_least_margin_in_both_orders():
     assert sweep.least_margin(margin_points(12.0, 30.0)) == (12.0, "cross tail, band 0, TEST 1, VTUNE 0.40 V")
 
 
-def test_sweep_reruns_only_a_timestep_stop(monkeypatch):
+def test_sweep_reruns_only_a_timestep_stop(monkeypatch, tmp_path):
     decks = []
 
     def stops_once(deck, folder, name):
+        # as spice.run does: the log is written, then a non-zero exit raises
         decks.append(deck)
         if len(decks) == 1:
-            raise waves.MeasureError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 4.9e-10")
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 4.9e-10\n")
+            raise waves.MeasureError(f"{name}: ngspice exit code 1")
         return "log"
 
     monkeypatch.setattr(spice, "run", stops_once)
     deck = f"title\n{sweep.OPTIONS}\n.end\n"
-    assert sweep.run(deck, ".", "band0") == "log"
+    assert sweep.run(deck, tmp_path, "band0") == "log"
     assert decks == [deck, deck.replace(sweep.OPTIONS, sweep.TIGHTER)]
 
     def fails(deck, folder, name):
-        raise waves.MeasureError(f"{name}: measure f failed")
+        (folder / f"{name}.log").write_text("measure f failed\n")
+        raise waves.MeasureError(f"{name}: ngspice exit code 1")
 
     monkeypatch.setattr(spice, "run", fails)
-    with pytest.raises(waves.MeasureError, match="measure f failed"):
-        sweep.run(deck, ".", "band0")
+    with pytest.raises(waves.MeasureError, match="exit code 1"):
+        sweep.run(deck, tmp_path, "band1")
