@@ -210,3 +210,75 @@ none does yet. "Pending" means the covering part is on the pending list in
      - ``pushing`` figure ``pushing_ghz_per_v``, -2.02 GHz/V at tt, from a ``signoff sim``
        of the pushing bench outside CI on the work tree of this change (the pushing bench
        holds the extracted core without the straps).
+   * - 25
+     - The VCO collectors reached the tank capacitors and TP/TN through a 2 um TopMetal1
+       riser about 59 um long, about 45 + 12 pH a side against the VCO line's 35 pH.
+       25 pH added a side moved the core from 39.05 to 38.40 GHz, and 40 pH gave a
+       101 GHz mode.
+     - serious
+     - The core is redrawn with the VCO's capacitors in a cluster beside the pair's
+       collector strip, joined by one TopMetal1 plate a side. Each strap's inductance and
+       resistance are estimated from the drawn bars and inserted between the pair's
+       terminals and the cluster in every bench that carries the extracted core. The VCO
+       strap is 4.1 pH a side against our aim of 3.5 pH, and the buffer's input feed
+       (10.1 pH) and cross couplings (14.2 pH) are over our 4 pH aim, all simulated.
+     - ``doc/core_straps.rst`` (``make straps``); ``tests/test_straps.py`` and
+       ``tests/test_extracted.py``; the ``sweep``, ``startup``, ``chain`` and ``core_vco``
+       rows, which carry the insertion; the pending list's ``core-inductance`` item.
+   * - 26
+     - OUTP and OUTN left the buffer collectors on 110 um of 4 um TopMetal2, about 87 pH
+       a side against the buffer line's 40 pH, and 85 pH added made the buffer free-run
+       at 24 GHz. The trunks coupled 1.7 fF from TN to OUTP where they crossed the input
+       caps.
+     - serious
+     - OUTP and OUTN are on the buffer's collector strip, with the cross pair and trims,
+       and no output net crosses a VCO net.
+     - As row 25; the ``ringdown`` rows at every corner.
+   * - 27
+     - The tail sources returned on 1.4 um Metal1 bars alone, 8 to 16 mV above the VSS
+       trunks, which cut the tail currents by 9 to 16 % and the output by 1.25 dB at tt.
+     - serious
+     - VSS under every tail is stacked Metal1 to Metal3, with a labelled tap at each
+       tail's bar where the bias leg returns.
+     - The ground-drop table in ``doc/core_straps.rst`` (at most 2 mV); the ``sweep``
+       figures ``vco_tail_ma``, ``buffer_tail_ma`` and ``cross_tail_ma``.
+   * - 28
+     - ``tuning_low`` read 37.685 GHz at ff_cold with trap at 1 ps, which reads 0.39 % low
+       there, and the core's wire capacitance stayed nominal at the bcs corner. With both
+       put right the low edge was 38.021 GHz, a miss.
+     - serious
+     - The sweep measures its step error at each corner on one stair rerun at a quarter
+       step and scales every stair by it. The benches scale the core's wire capacitors by
+       ``cap_cpara``. The tank is re-centred on those figures.
+     - ``tuning_low`` and ``tuning_high`` at every corner, with ``step_ratio`` printed;
+       the check run recorded in ``doc/failures.rst``; the pending list's
+       ``core-wire-corners`` item.
+   * - 29
+     - At ss_hot in band code 0 the VCO ran at 39.128, 39.240 and 39.098 GHz at VTUNE 0.8,
+       1.0 and 1.2 V, since the varactor gates sat near VBB and the gate's trough
+       inverted the varactor. The 1 ns stairs opened their windows with VTUNE 28 % short
+       of its step.
+     - serious
+     - VVAR is about 0.82 VCC from a divider of its own, and the coupling carries about half
+       the tank swing to the gate, which keeps the gate's crest under the lv oxide's 1.6 V at
+       ff_cold. Each stair is given 3.2 ns to settle before its window opens, and the sweep
+       prints the worst residue.
+     - Project rows ``tuning_monotonic`` and ``varactor_oxide`` at every corner. The row
+       ``tuning_settled`` is still missed (1.72 % at ff_cold against 1 %) and is on the
+       pending list.
+   * - 30
+     - ``benches/core_vco.sp`` biased the tails from 4-finger diodes on ideal 0.4 mA legs,
+       58 % above the bias block's current, and held 34 to 43 GHz.
+     - minor
+     - The core's own bench runs from the bias block with the lines, the straps and the
+       wires at the corner, converged at 0.25 ps.
+     - ``core_vco`` rows ``core_frequency`` (1.5 % either side of the design frequency at
+       tt) and ``core_amplitude`` at every corner.
+   * - 31
+     - The band switches had even finger counts, so one bank node took both outer strips
+       (10.12 against 8.74 um2 of junction on band 0, 2.50 against 2.22 fF of wire).
+     - minor
+     - The switches have 11 and 21 fingers, and the layout script draws the schematic's
+       count.
+     - ``test_band_switches_have_odd_finger_counts``. LVS does not compare finger counts.
+

@@ -53,7 +53,7 @@ cover the tank and the RF straps.
 The bias block feeds three levels from one resistive replica on VCC. VBB biases the VCO
 and cross-pair bases, VBUF (one resistor step higher) the buffer's common-emitter bases,
 which keeps the buffer tail in saturation at 1.425 V and its Vce down at 1.575 V. VVAR, the
-varactor gates' bias, is 0.85 VCC from a divider of its own, which keeps the varactor out of
+varactor gates' bias, is about 0.82 VCC from a divider of its own, which keeps the varactor out of
 inversion up to VTUNE 1.2 V at ss_hot. In power-down a high-value resistor holds
 VBB near 0.75 V, so that the emitters float up and no HBT sees the full VCC. Each tail gate
 is fed through a resistor, so that the swing does not overshoot at enable.
@@ -83,87 +83,98 @@ FLAG and DONE as outputs, at VDDL levels.
 
 Every figure below is the worst over the four corners (tt at 1.5, 2.5 and 1.2 V and 27 C;
 ss_hot and ss_cold at 1.425, 2.375 and 1.14 V and 125 C or -40 C; ff_cold at 1.575, 2.625
-and 1.26 V and -40 C), from the `.ci/run` of commit 3a8d85b on a fresh clone with an empty
+and 1.26 V and -40 C), from the `.ci/run` of commit 8619d2e on a fresh clone with an empty
 HOME, which ran `signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on
 `signoff/erdilb.toml` (SIGNOFF OPEN, every failure on the pending list). Every bench
 printed the supplies it simulated, and they match the corner.
 
-The sweep, start-up and chain benches hold the extracted core (Magic, capacitance only)
-with the other blocks as schematics; signoff marks such a row "on the schematic" because
-those blocks are not drawn. The lock and ring-down benches run the buffer alone as a
-schematic, with the wire capacitance that the extracted core puts on its nets. Nothing
-here comes from the model, which is not written yet.
+The sweep, start-up and chain benches hold the extracted core (Magic, capacitance only,
+with the straps' estimate and the wires at `cap_cpara`) and the other blocks as schematics;
+signoff marks such a row "on the schematic" because those blocks are not drawn. The lock
+and ring-down benches run the buffer alone as a schematic, with the wire capacitance that
+the extracted core puts on its nets. Nothing here comes from the model, which is not
+written yet.
 
 | row | limit | worst figure | at | netlist of the core |
 |---|---|---|---|---|
-| tuning, low edge of the coverage | at most 38.0 GHz | 37.685 GHz | ff_cold | extracted |
-| tuning, high edge of the coverage | at least 39.0 GHz | 39.219 GHz | ss_hot | extracted |
-| output power over 38.0 to 39.0 GHz | at least 0 dBm | 2.50 dBm | ss_hot | extracted |
+| tuning, low edge of the coverage | at most 38.0 GHz | 37.46 GHz | ff_cold | extracted |
+| tuning, high edge of the coverage | at least 39.0 GHz | 39.65 GHz | ss_hot | extracted |
+| output power over 38.0 to 39.0 GHz | at least 0 dBm | 1.58 dBm | ss_hot | extracted |
 | buffer follows the VCO at every tuning point | 1 | 1 | every corner | extracted |
 | lock range below and above 38.5 GHz, buffer alone | at least 1000 MHz | 2000 MHz (the search's reach) | every corner and 8 samples at tt | buffer schematic and wire loads |
-| enable to 90 % of the VCO amplitude | at most 5 ns | 3.97 ns | ss_hot | extracted |
-| whole circuit, output frequency at band code 2 and 0.6 V | 38.0 to 39.0 GHz | 38.249 GHz | tt | extracted |
+| enable to 90 % of the VCO amplitude | at most 5 ns | 4.41 ns | ss_hot | extracted |
+| whole circuit, output frequency at band code 2 and 0.6 V | 38.0 to 39.0 GHz | 38.33 GHz | tt | extracted |
 | whole circuit, buffer locked | 1 | 1 | every corner | extracted |
-| whole circuit, count against the simulated frequency | at most 1 count | 0.79 counts | ss_cold | extracted |
-| total power with the test mode on | at most 130 mW | 96.5 mW | tt | extracted |
-| highest HBT Vce over the sweep's stairs | at most 1.6 V | 1.510 V | ff_cold | extracted |
-| highest HBT Vce in the whole circuit, enable to power-down | at most 1.6 V | 1.508 V | ff_cold | extracted |
+| whole circuit, count against the simulated frequency | at most 1 count | 0.94 counts | ss_hot | extracted |
+| total power with the test mode on | at most 130 mW | 97.3 mW | tt | extracted |
+| highest HBT Vce over the sweep's stairs | at most 1.6 V | 1.513 V | ff_cold | extracted |
+| highest HBT Vce in the whole circuit, enable to power-down | at most 1.6 V | 1.464 V | ff_cold | extracted |
 | detector, falling 1 dB steps from -12 to +9 dBm | 0 | 0 | every corner and 8 samples at tt | no core |
 | detector, fall from 0 to -6 dBm | at least 60 mV | 66.4 mV | ss_hot | no core |
-| detector over 8 mismatch samples at tt | 0 steps, at least 60 mV | 0 steps, 70.9 mV | tt | no core |
+| detector over 8 mismatch samples at tt | 0 steps, at least 60 mV | 0 steps, 69.8 mV | tt | no core |
 | test logic bench and reset | 0 failures, 0 unknowns | 0, 0 | Icarus | RTL |
-| phase noise at 1 MHz, Leeson estimate from .noise (stretch) | at most -90 dBc/Hz | -94.9 dBc/Hz | ss_hot | VCO and buffer schematics |
+| phase noise at 1 MHz, Leeson estimate from .noise (stretch) | at most -90 dBc/Hz | -97.1 dBc/Hz | ss_hot | VCO and buffer schematics |
 
 The project's own rows:
 
-| row | limit | worst figure | at |
-|---|---|---|---|
-| output power with TEST low / TEST high | at least 0 dBm | 2.50 / 2.62 dBm | ss_hot |
-| weakest VCO amplitude of the sweep against the lock drive | at least 300 mV | 329.6 mV | ss_hot |
-| tail saturation margin (Vds less Vdsat less 50 mV) | at least 0 mV | 36.6 mV | ss_hot |
-| whole circuit, output frequency over DIVOUT frequency | 128 within 0.1 % | 127.91 | ss_cold |
-| divider alone at 36 and 41.5 GHz, 0.2 V a side | 128 within 0.1 % | 127.99 to 128.07 | tt, ss_cold |
-| divider HBT Vce | at most 1.6 V | 1.299 V | ff_cold |
-| detector fall over 8 mismatch samples at ss_hot | at least 60 mV | 65.6 mV | ss_hot |
-| buffer ring-down, envelope from one cycle to the next | under 1 | 0.627 | ff_cold |
-| buffer ring-down over 8 mismatch samples at ff_cold | under 1 | 0.639 | ff_cold |
-| converter thin gate oxides, VDIV up and VDDL at 0 V, settled | at most 0.1 V | 0.0001 V | ss_hot |
-| converter thin gate oxides during a 10 ns / 1 us VDIV ramp | at most 0.1 V | 0.036 / 0.016 V | ss_hot, ff_cold |
+| row | limit | worst figure | at | netlist of the core |
+|---|---|---|---|---|
+| output power with TEST low / TEST high | at least 0 dBm | 1.58 / 1.72 dBm | ss_hot | extracted |
+| weakest VCO amplitude of the sweep against the lock drive | at least 260 mV | 286.5 mV | ss_hot | extracted |
+| least Kvco between neighbouring stairs | at least 0 GHz/V | 0.289 GHz/V | ss_cold | extracted |
+| varactor gate against its well | at most 1.6 V | 1.576 V | ff_cold | extracted |
+| stairs settled when their windows open | at most 1 % | 1.72 % (pending) | ff_cold | extracted |
+| tail saturation margin (Vds less Vdsat less 50 mV) | at least 0 mV | 28.6 mV | ss_hot | extracted |
+| whole circuit, output frequency over DIVOUT frequency | 128 within 0.1 % | 127.9 | ss_hot | extracted |
+| divider alone at 36 and 41.5 GHz, 0.2 V a side | 128 within 0.1 % | 128.0 to 128.1 | tt, ss_cold | no core |
+| divider HBT Vce | at most 1.6 V | 1.299 V | ff_cold | no core |
+| detector fall over 8 mismatch samples at ss_hot | at least 60 mV | 64.5 mV | ss_hot | no core |
+| buffer ring-down, envelope from one cycle to the next | under 1 | 0.667 | ff_cold | buffer schematic and wire loads |
+| buffer ring-down over 8 mismatch samples at ff_cold | under 1 | 0.695 | ff_cold | buffer schematic and wire loads |
+| converter thin gate oxides, VDIV up and VDDL at 0 V, settled | at most 0.1 V | 0.0001 V | ss_hot | no core |
+| converter thin gate oxides during a 10 ns / 1 us VDIV ramp | at most 0.1 V | 0.036 / 0.016 V | ss_hot, ff_cold | no core |
+| core alone, band code 1 at 0.3 V (core configuration) | 38.01 to 39.17 GHz at tt, at least 450 mV | 38.59 GHz, 490.5 mV at ss_hot | tt, ss_hot | extracted |
 
 Notes on these figures:
 
-- The buffer does not free-run at any corner (its ring-down is 0.63 a cycle at ff_cold), so
-  it follows its drive over the whole lock search of +/- 2 GHz. The lock rows print the
-  search's reach, not an edge.
-- The sweep starts from the operating point with the tails on, and judges Vce from its
-  first measuring window. The enable transient is the chain's, at band code 2. At band
-  code 0 and VTUNE 0, which the chain does not run, a probe run of the extracted core
-  outside CI (commit 9ed0f0f, ff_cold) gave 1.563 V.
-- The start-up bench runs band code 1 at 0.3 V. Band code 3 at ss_hot, below the band
-  that the macro serves at that corner, took 4.91 ns in the same kind of probe run.
-- The sweep and the whole-circuit run use trap at 1 ps with reltol 1e-3, which reads the
-  frequency about 0.4 % below a converged run. The VCO's fixed capacitors are trimmed with
-  that offset in mind (see `doc/failures.rst`). The count and the divide ratio are judged
-  against the frequency of the same run.
+- The sweep runs every band code with TEST high, then TEST low at the band codes with a
+  stair in 38.0 to 39.0 GHz. VTUNE steps by 0.2 V from a 1 kohm source, and each stair
+  is measured over its last 0.5 ns. The stairs are 3.7 ns, and the sweep prints the largest
+  distance of VTUNE and the varactor gates from their final values when a window opens
+  (`settle_residue_pct`). That figure is still over its 1 % row (see the pending list).
+- Trap at 1 ps reads the tank 0.3 to 0.4 % low. The sweep reruns the stair nearest
+  38.5 GHz at 1 ps and at 0.25 ps from the operating point, prints that ratio
+  (`step_ratio`, 1.0029 to 1.0042) and scales every stair by it, with the error growing
+  as the square of the frequency. A check outside CI put the corrected figure 0.022 %
+  under a run at 0.125 ps, 3.2 GHz from the reference (see `doc/failures.rst`). The
+  whole-circuit run scales its output frequency the same way. The count and the divide
+  ratio are judged against the frequency of the same run.
+- The benches that hold the extracted core insert the straps' estimated inductance and
+  resistance and scale the core's wire capacitance by `cap_cpara` (0.9 at ff_cold, 1.1 at
+  the slow corners). The sweep carries the detector and the divider's input stage as the
+  buffer's load, but not the divider's later stages or the converter.
+- The buffer does not free-run at any corner, so it follows its drive over the whole lock
+  search of +/- 2 GHz. The lock rows print the search's reach, not an edge. The lock bench
+  drives the buffer at 260 mV, under the weakest VCO amplitude of the slow corners' sweeps
+  (286.5 mV at ss_hot in band code 3, out of band there).
+- The start-up bench runs band code 1 at 0.3 V.
 - The detector bench drives the detector from a 100 ohm source without the divider on the
   same load, which reads the fall about 0.4 mV low (tt).
 - The phase-noise bench places the VCO and buffer schematics itself, because it cuts the
   pair's couplings by name for .ac and .noise, and the drawn core renumbers them. Its
   figure is a Leeson estimate.
-- The supply pushing is -0.77 GHz/V at tt (band code 2, 0.6 V, extracted core), from a
-  `signoff sim` of the pushing bench on commit 3a8d85b outside CI, since no row holds it.
-  The varactor gates take VVAR from a replica that follows VCC. A bias set by IREF halved
-  the pushing but took 260 MHz from the coverage margins (see `doc/failures.rst`).
-- The crossing corners are in `doc/crossings.rst`.
+- The supply pushing is -2.02 GHz/V at tt (band code 2, 0.6 V), from a `signoff sim` of the
+  pushing bench outside CI on the circuit of this change (that bench holds the extracted core
+  without the straps). VVAR follows VCC at 0.82, which the varactor's fold and oxide
+  limits set (see `doc/failures.rst`). No row holds the pushing.
+- The crossing corners in `doc/crossings.rst` come from an earlier core and were not run on
+  this one.
 - The logic's own current is not in the power figure, because the counter runs as RTL in
   d_cosim and draws nothing. Its budget is about 1 mA at 1.2 V.
 
-The `.ci/run` of commit 3a8d85b took 1013 s on 8 cores and 120.4 CPU-minutes, within the
-30 minutes on 8 cores and the 150 CPU-minutes in which a 2-core machine would finish inside
-CI's 120 minutes. The sweep (eight runs a corner with the extracted core) and the
-whole-circuit run take most of it. The `.ci/run` of commit 998eeea, which only dropped an unused
-parameter from the detector deck and mended documents, printed the same figures in 998 s
-and 118.1 CPU-minutes.
+The `.ci/run` of commit 8619d2e took 1835 s on 8 cores and 179.9 CPU-minutes, over the
+150 CPU-minutes in which a 2-core machine would finish inside CI's 120 minutes. That is on
+the pending list. The settled sweep and the whole-circuit run take most of it.
 
 ## Running
 
