@@ -14,7 +14,6 @@ FIRST, STAIR, MEASURE = 2.5e-9, 3.7e-9, 0.5e-9
 STEP = 1e-12
 CENTRE, BAND_LOW, BAND_HIGH = 38.5, 38.0, 39.0
 LOCK_DEGREES = 10.0
-SETTLED = 0.01
 PROBES = ["tank_p", "tank_n", "outp", "outn", "vtune", "vvar"]
 KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 TAILS = {"vco": "xcore.xvco.tail", "buffer": "xcore.xbuffer.tail", "cross": "xcore.xbuffer.cross_tail"}
