@@ -1,6 +1,6 @@
 erdilb tuning sweep, one band code with VTUNE in seven stairs
 .param band0=0 band1=0 test=1
-* first, stair, base, rise, step and stop come from measure.sweep
+* base, rise, t1 to t6, step and stop come from measure.sweep
 
 * SUPPLIES AND BENCH CURRENT
 vcc vcc 0 {vdd}
@@ -21,11 +21,12 @@ vband1 band1_src 0 {band1*vlogic}
 rband1 band1_src band1 200
 
 * TUNING STAIRS
-* base + k rise at stair k from a 1 kohm source: 0.2 V steps, or one level held (rise 0)
-vtune tune_src 0 pwl(0 {base} {first} {base} {first+20p} {base+1*rise} {first+stair} {base+1*rise}
-+ {first+stair+20p} {base+2*rise} {first+2*stair} {base+2*rise} {first+2*stair+20p} {base+3*rise}
-+ {first+3*stair} {base+3*rise} {first+3*stair+20p} {base+4*rise} {first+4*stair} {base+4*rise}
-+ {first+4*stair+20p} {base+5*rise} {first+5*stair} {base+5*rise} {first+5*stair+20p} {base+6*rise})
+* base + k rise from time tk on, from a 1 kohm source with 20 ps edges: 0.2 V steps, or one
+* level held (rise 0)
+vtune tune_src 0 pwl(0 {base} {t1} {base} {t1+20p} {base+1*rise} {t2} {base+1*rise}
++ {t2+20p} {base+2*rise} {t3} {base+2*rise} {t3+20p} {base+3*rise}
++ {t4} {base+3*rise} {t4+20p} {base+4*rise} {t5} {base+4*rise}
++ {t5+20p} {base+5*rise} {t6} {base+5*rise} {t6+20p} {base+6*rise})
 rtune tune_src vtune 1k
 
 * MACRO AND LOADS

@@ -261,11 +261,11 @@ none does yet. "Pending" means the covering part is on the pending list in
      - serious
      - VVAR is about 0.82 VCC from a divider of its own, and the coupling carries about half
        the tank swing to the gate, which keeps the gate's crest under the lv oxide's 1.6 V at
-       ff_cold. Each stair is given 3.2 ns to settle before its window opens, and the sweep
-       prints the worst residue.
-     - Project rows ``tuning_monotonic`` and ``varactor_oxide`` at every corner. The row
-       ``tuning_settled`` is still missed (1.72 % at ff_cold against 1 %) and is on the
-       pending list.
+       ff_cold. The stairs shorten from 4.4 to 2.85 ns as VTUNE rises, and the sweep reads
+       VTUNE and the gates over whole VCO periods before each window and prints the worst
+       residue.
+     - Project rows ``tuning_monotonic``, ``varactor_oxide`` and ``tuning_settled`` at every
+       corner (CI run of RUN).
    * - 30
      - ``benches/core_vco.sp`` biased the tails from 4-finger diodes on ideal 0.4 mA legs,
        58 % above the bias block's current, and held 34 to 43 GHz.

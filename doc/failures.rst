@@ -484,9 +484,21 @@ VTUNE and the gates as a share of their final values, from ``sweep`` runs at ss_
   (probe of band code 0 at ss_hot). VVAR is now 0.2 kohm with 7.3 pF, and the gate feeds
   1 kohm. With stairs of 3.6 ns the largest residue was then VTUNE itself on its first step,
   1.35 % of 0.2 V at tt, since the varactors put about 0.6 pF on the 1 kohm source.
-- The stairs are now 3.7 ns, measured over their last 0.5 ns, which gives the first step
-  3.2 ns, about five time constants of VTUNE. The ``tuning_settled`` row holds the residue
-  to 1 %.
+- Stairs of 3.7 ns, measured over their last 0.5 ns, gave the first step 3.2 ns, about five
+  time constants of VTUNE. The CI runs of 14c67ce and 8619d2e still put the largest residue
+  at 1.0 to 1.72 %, most of it on the gates in the last stairs of band code 0.
+- Those residues were misread. The sweep took a plain mean of the samples over three cycles
+  before each window, but trap's steps are uneven and the three cycles did not end on the
+  swing's own crossings, so the gates' 0.4 V swing leaked into the mean by up to 7 mV. Read
+  from the tables of 8619d2e's CI run over three whole VCO periods, between crossings of the
+  tank voltage and weighted by time, band code 0 gives 0.08 to 0.49 % on the gates at the four
+  corners, the two gates agree within 0.1 mV, and VTUNE's first step is the largest residue
+  (0.75 to 1.05 % of 0.2 V). The sweep now reads VTUNE and the gates that way
+  (``waves.period_mean``).
+- The stairs now shorten as VTUNE rises, since 1 % of a higher level leaves more of the
+  step's tail: 4.4 ns for the first step, then 3.6, 3.3, 3.1, 2.95 and 2.85 ns, 7 % less run
+  than six stairs of 3.7 ns. A ``signoff sim`` of the sweep at ff_cold with a first stair of
+  4.1 ns gave 0.879 % (VTUNE's first step in band code 3), so the first stair went to 4.4 ns.
 
 Re-centring on converged frequencies
 ------------------------------------
@@ -525,4 +537,26 @@ Settled stairs made each band run about 2.7 times as long. The sweep no longer c
 divider's stages after the first, nor the converter, which cost most of its run and load
 nothing that the buffer sees. A 5 ns probe at tt took 42.6 s with the whole macro and 27.2 s
 without them. TEST low runs only at the band codes with a stair in 38.0 to 39.0 GHz.
+
+CI over its CPU budget after the redraw
+---------------------------------------
+
+The CI run of 8619d2e took 179.9 CPU-minutes against 150, and 1835 s on 8 cores against 30
+minutes. By its folders' times the sweep took 683 to 1348 s a corner on two runs at a time,
+and the whole-circuit run 708 to 1052 s.
+
+The extraction writes every finger as a device of its own: 183 MOS instances in the core,
+88 of them the varactor's, and the kit's model is evaluated once an instance. The benches
+that hold the extracted core now write the parallel fingers on the same four nets as one
+device with m (``extracted.merged``), 12 devices in all. That is exact: PSP multiplies
+currents, charges and junctions by m, and the junctions are linear in their areas. A held
+stair at tt (band code 2, VTUNE 0.8 V, 2.5 ns at 1 ps) took 23.9 CPU-seconds before and
+12.1 after, with the frequency within 1 ppm and the amplitude within 0.08 %. A ``signoff
+sim`` of the sweep at ff_cold then took 353 s and 11.1 CPU-minutes, with coverage from
+37.461 GHz, a step ratio of 1.0029 and a Vce of 1.5128 V, as in the CI run.
+
+Two plain means of uneven trap samples were also replaced by means over time
+(``waves.time_mean``): the whole-circuit run's supply power and the sweep's tail currents
+and margins.
+
 

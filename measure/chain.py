@@ -34,8 +34,7 @@ def count_at(table, time, threshold):
 def power_mw(table, start, stop):
     total = 0.0
     for source, node in SUPPLIES.items():
-        time, volts, amps = waves.window(table["time"], table[f"v({node})"], table[f"i({source})"], start=start, stop=stop)
-        total += -float((volts * amps).mean())
+        total -= waves.time_mean(table["time"], table[f"v({node})"] * table[f"i({source})"], start, stop)
     return 1e3 * total
 
 

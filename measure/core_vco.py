@@ -9,26 +9,14 @@ STEP = 0.25e-12
 START, STOP = 3.0e-9, 4.5e-9
 CYCLES = 40
 SETTLED = 0.01
-RAILS = {name: spice.SUPPLIES[name] for name in ("vcc_v", "vddl_v")}
+RAILS = ("vcc_v", "vddl_v")
 BIAS = {"vbb_v": "v(vbb)", "vbuf_v": "v(vbuf)", "vvar_v": "v(vvar)"}
-PROBES = ["v(tp)", "v(tn)", "v(outp)", "v(outn)", *(probe for probe, _ in RAILS.values()), *BIAS.values()]
+PROBES = ["v(tp)", "v(tn)", "v(outp)", "v(outn)", *(spice.SUPPLIES[name][0] for name in RAILS), *BIAS.values()]
 
 
-def supplies(table, header, tolerance=1e-3):
-    """{vcc_v, vddl_v}: time means of the supply nodes, each checked against the header's param."""
-    corner = spice.header_params(header)
-    found = {}
-    for name, (probe, param) in RAILS.items():
-        if probe not in table:
-            raise waves.MeasureError(f"the table has no {probe}")
-        found[name] = float(table[probe].mean())
-        try:
-            expected = float(corner[param])
-        except (KeyError, ValueError):
-            raise waves.MeasureError(f"the header gives no number for {param}") from None
-        if abs(found[name] - expected) > tolerance:
-            raise waves.MeasureError(f"{probe} averaged {found[name]:.4f} V, not the corner's {param} of {expected:.4f} V")
-    return found
+def supplies(table, header):
+    """The rails that the core bench has, each checked against the header's param."""
+    return spice.supplies(table, header, rails=RAILS)
 
 
 def figures(table, start=START, stop=STOP):
@@ -68,8 +56,7 @@ def main(argv=None):
     for name, value in supplies(table, header).items():
         print(f"{name} = {value:.4f}")
     for name, probe in BIAS.items():
-        _, volts = waves.window(table["time"], table[probe], start=START, stop=STOP)
-        print(f"{name} = {volts.mean():.4f}")
+        print(f"{name} = {waves.time_mean(table['time'], table[probe], START, STOP):.4f}")
     for name, value in figures(table).items():
         print(f"{name} = {value:.4f}")
 

@@ -9,6 +9,8 @@ from .waves import MeasureError
 CORNER_CAPS = "cornercap.lib"
 WIRE = re.compile(r"(?i)cw\w*")
 NAME = re.compile(r"\w+")
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+AREAS = ("as", "ad", "ps", "pd")
 
 
 # CORNER FACTOR
@@ -83,6 +85,76 @@ def scaled(line, factor):
     return f"{words[0]} {words[1]} {words[2]} {farads * factor:.6g}"
 
 
+# PARALLEL FINGERS
+
+def parameters(line):
+    """{name: value} of the key=value words of an instance line, names in lower case."""
+    found = {}
+    for word in re.sub(r"\s*=\s*", "=", line).split()[1:]:
+        if "=" in word:
+            name, _, value = word.partition("=")
+            if not name or not value:
+                raise MeasureError(f"unreadable parameter {word!r}: {line}")
+            found[name.lower()] = value
+    return found
+
+
+def merged(body):
+    """body with each set of MOS fingers that share all four nets, the model and every parameter
+    but the junction areas written as one instance with m, in place of the first of them.
+
+    The extraction writes every finger as a device of its own, and the kit's model is
+    evaluated once an instance, so the varactor's 88 fingers cost 88 evaluations. Parallel
+    fingers on the same nets are one device: PSP multiplies its currents, charges and
+    junctions by m, and its junctions are linear in their areas and perimeters, so m fingers
+    with the mean of their areas are exact. The kit computes the areas itself where as is 0,
+    from w and ng alone, so such fingers are merged only with each other and keep as=0.
+    Under the kit's mismatch models a merged device draws one sample, with the kit's sigma
+    for m fingers.
+    """
+    groups, order = {}, []
+    for position, statement in enumerate(body):
+        line = joined(statement)
+        if line is None or not line.lower().startswith("x"):
+            continue
+        name, nodes, model = netlist.instance(line)
+        if model.lower() not in MOS:
+            continue
+        if len(nodes) != 4:
+            raise MeasureError(f"MOS instance without four nets: {line}")
+        values = parameters(line)
+        try:
+            count = netlist.number(values.pop("m", "1"))
+            areas = {key: netlist.number(values.pop(key, "0")) for key in AREAS}
+        except netlist.NetlistError as error:
+            raise MeasureError(f"{error}: {line}") from None
+        if count <= 0 or count != round(count):
+            raise MeasureError(f"m of {count:g}: {line}")
+        explicit = areas["as"] > 1e-50
+        key = (tuple(node.lower() for node in nodes), model.lower(), tuple(sorted(values.items())), explicit)
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append((position, name, nodes, model, values, int(count), areas))
+    fingers = 0
+    for key in order:
+        members = groups[key]
+        if len(members) == 1:
+            continue
+        position, name, nodes, model, values, _, _ = members[0]
+        count = sum(member[5] for member in members)
+        words = [name, *nodes, model, *(f"{item}={value}" for item, value in values.items()), f"m={count}"]
+        if key[3]:
+            words += [f"{item}={sum(member[5] * member[6][item] for member in members) / count:.6g}" for item in AREAS]
+        else:
+            words.append("as=0")
+        body[position] = [" ".join(words)]
+        for member in members[1:]:
+            body[member[0]] = []
+        fingers += len(members)
+    return [statement for statement in body if statement], fingers, sum(len(members) > 1 for members in groups.values())
+
+
 def check(strap):
     if not NAME.fullmatch(strap.name):
         raise MeasureError(f"strap name {strap.name!r} is not one word")
@@ -94,8 +166,8 @@ def check(strap):
 
 
 def prepare(netlist_path, header, folder, straps, cell="core"):
-    """Write the netlist with each strap inserted in cell and cell's wire capacitors at the corner's
-    cap_cpara, and return the path of the new file.
+    """Write the netlist with each strap inserted in cell, cell's wire capacitors at the corner's
+    cap_cpara and its parallel MOS fingers merged, and return the path of the new file.
 
     A strap moves its terminals off strap.net onto a node of its own, joined back to the net
     through the strap's resistance and then its inductance. Nothing outside cell changes.
@@ -145,13 +217,15 @@ def prepare(netlist_path, header, folder, straps, cell="core"):
         raise MeasureError(f"{cell} has no instance {sorted(moves)[0]}")
     if not wires:
         raise MeasureError(f"{cell} has no wire capacitor")
+    body, fingers, devices = merged(body)
 
     print(f"cap_cpara = {factor:g}")
     print(f"* {wires} wire capacitors of {cell} scaled by cap_cpara of {section}")
     for strap in straps:
         print(f"* strap {strap.name}: {strap.inductance * 1e12:.3f} pH, {strap.resistance * 1e3:.2f} mohm to {strap.net}")
+    print(f"* {fingers} parallel MOS instances of {cell} written as {devices} devices with m")
 
-    lines = [f"* {path.name} with the straps and cap_cpara {factor:g} in {cell}, written by measure.extracted"]
+    lines = [f"* {path.name} with the straps, cap_cpara {factor:g} and merged fingers in {cell}, written by measure.extracted"]
     for statement in [*grouped[:start + 1], *body]:
         lines += statement
     lines += added

@@ -115,11 +115,13 @@ SUPPLIES = {"vcc_v": ("v(vcc)", "vdd"), "vdiv_v": ("v(vdiv)", "vdiv"), "vddl_v":
 SUPPLY_PROBES = [probe for probe, _ in SUPPLIES.values()]
 
 
-def supplies(table, header, tolerance=1e-3):
-    """{vcc_v, vdiv_v, vddl_v}: time means of the supply nodes, each checked against the header's param."""
+def supplies(table, header, tolerance=1e-3, rails=tuple(SUPPLIES)):
+    """{name: volts} of each rail (vcc_v, vdiv_v, vddl_v), the time mean of its node, checked
+    against the header's param."""
     corner = header_params(header)
     found = {}
-    for name, (probe, param) in SUPPLIES.items():
+    for name in rails:
+        probe, param = SUPPLIES[name]
         if probe not in table:
             raise MeasureError(f"the table has no {probe}")
         time, volts = table["time"], table[probe]

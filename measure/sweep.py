@@ -9,8 +9,14 @@ import numpy as np
 from . import extracted, netlist, spice, tuning, waves
 
 BENCH = Path("benches/sweep.sp")
-RISE, STAIRS = 0.2, 7
-FIRST, STAIR, MEASURE = 2.5e-9, 3.7e-9, 0.5e-9
+RISE = 0.2
+# The run settles 2.5 ns from its operating point at VTUNE 0. At the start of each stair VTUNE
+# rises 0.2 V through its 1 kohm source into about 0.75 pF of varactor (0.75 ns). A stair at
+# k 0.2 V is settled within 1 % once 0.2 V e^(-t / 0.75 ns) is under 1 % of k 0.2 V, so the
+# first stair takes longest (1 % of 0.2 V is 2 mV) and the later ones shorten. Each ends in
+# its 0.5 ns window.
+FIRST, MEASURE = 2.5e-9, 0.5e-9
+STAIRS = (4.4e-9, 3.6e-9, 3.3e-9, 3.1e-9, 2.95e-9, 2.85e-9)
 STEP = 1e-12
 CENTRE, BAND_LOW, BAND_HIGH = 38.5, 38.0, 39.0
 LOCK_DEGREES = 10.0
@@ -126,16 +132,14 @@ def tail_figures(table, tails, start, stop):
                if column not in table]
     if missing:
         raise waves.MeasureError(f"the table has no {missing[0]}")
-    found = {}
+    found, time = {}, table["time"]
     for name, (net, devices) in tails.items():
-        _, volts = waves.window(table["time"], table[f"v({net})"], start=start, stop=stop)
-        found[f"{name}_tail_v"] = float(volts.mean())
+        found[f"{name}_tail_v"] = waves.time_mean(time, table[f"v({net})"], start, stop)
         current, margins = 0.0, []
         for device in devices:
-            _, amps, vds, vdss = waves.window(table["time"], *(table[f"@{device}[{part}]"] for part in ("ids", "vds", "vdss")),
-                                              start=start, stop=stop)
-            current += abs(float(amps.mean()))
-            margins.append(float(np.abs(vds).mean() - vdss.mean()) - SATURATION_MARGIN)
+            amps, vds, vdss = (table[f"@{device}[{part}]"] for part in ("ids", "vds", "vdss"))
+            current += abs(waves.time_mean(time, amps, start, stop))
+            margins.append(waves.time_mean(time, np.abs(vds) - vdss, start, stop) - SATURATION_MARGIN)
         found[f"{name}_tail_ma"] = 1e3 * current
         found[f"{name}_margin_mv"] = 1e3 * min(margins)
     return found
@@ -147,31 +151,39 @@ def table_name(band, test):
     return f"sweep_band{band}_test{test}.txt"
 
 
-def ends(count, first=FIRST, stair=STAIR):
-    return [first + step * stair for step in range(count)]
+def ends(first=FIRST, lengths=STAIRS):
+    """End times of the first settling and of each stair."""
+    return [first + sum(lengths[:count]) for count in range(len(lengths) + 1)]
 
 
-def settling(table, gates, start, level, frequency):
+def band_params(band, test, base, rise, step, stop):
+    """The deck's parameters: band code, TEST, VTUNE's levels, the times at which it rises, the step and the stop."""
+    rises = {f"t{count + 1}": f"{end:.4g}" for count, end in enumerate(ends()[:-1])}
+    return {"band0": band & 1, "band1": band >> 1, "test": test, "base": f"{base:.4g}", "rise": rise} | rises | {
+        "step": f"{step:.4g}", "stop": f"{stop:.4g}"}
+
+
+def settling(table, gates, start, level, vco):
     """(VTUNE residue, gate residue) as fractions when the window opens at start.
 
-    Each is a mean over the three cycles before start, because the varactors put the
-    tank's second harmonic on VTUNE. VTUNE is held against its source level, or against one
-    0.2 V step at 0 V. The gates hang on VVAR through resistors alone, so their mean settles
-    at VVAR's operating point, read at the run's first sample.
+    Each is a mean over the three whole VCO periods before start, since the gates carry the
+    tank's swing and the varactors put its second harmonic on VTUNE. VTUNE is held against
+    its source level, or against one 0.2 V step at 0 V. The gates hang on VVAR through
+    resistors alone, so their mean settles at VVAR's operating point, read at the run's
+    first sample.
     """
     time = table["time"]
-    cycles = 3 / frequency
-    _, tune = waves.window(time, table["v(vtune)"], start=start - cycles, stop=start)
-    residue_tune = abs(float(tune.mean()) - level) / max(abs(level), RISE)
+    tune = waves.period_mean(time, table["v(vtune)"], vco, start)
+    residue_tune = abs(tune - level) / max(abs(level), RISE)
     final = float(table["v(vvar)"][0])
     residue_gate = 0.0
     for net in gates:
-        _, gate = waves.window(time, table[f"v({net})"], start=start - cycles, stop=start)
-        residue_gate = max(residue_gate, abs(float(gate.mean()) - final) / final)
+        gate = waves.period_mean(time, table[f"v({net})"], vco, start)
+        residue_gate = max(residue_gate, abs(gate - final) / final)
     return residue_tune, residue_gate
 
 
-def stairs(table, levels, tails=None, gates=None, first=FIRST, stair=STAIR):
+def stairs(table, levels, tails=None, gates=None, first=FIRST, lengths=STAIRS):
     """Per stair: VTUNE, VCO frequency in GHz, VCO amplitude in mV, output in dBm and phase drift in degrees,
     then the tail figures where tails are given, and the settling residues and the varactor
     gate's highest voltage against its well where gates are given."""
@@ -179,12 +191,11 @@ def stairs(table, levels, tails=None, gates=None, first=FIRST, stair=STAIR):
     vco = table["v(tank_p)"] - table["v(tank_n)"]
     out = table["v(outp)"] - table["v(outn)"]
     rows, previous = [], first - MEASURE
-    for level, stop in zip(levels, ends(len(levels), first, stair)):
+    for level, stop in zip(levels, ends(first, lengths)):
         start = stop - MEASURE
-        _, tune = waves.window(time, table["v(vtune)"], start=start, stop=stop)
         frequency = waves.frequency(time, vco, start, stop)
         row = {
-            "vtune": float(tune.mean()),
+            "vtune": waves.time_mean(time, table["v(vtune)"], start, stop),
             "f_ghz": frequency / 1e9,
             "vco_amp_mv": 1e3 * waves.amplitude(time, vco, start, stop),
             "pout_dbm": waves.power_dbm(waves.fundamental(time, out, start, stop, waves.frequency(time, out, start, stop))),
@@ -193,7 +204,7 @@ def stairs(table, levels, tails=None, gates=None, first=FIRST, stair=STAIR):
         if tails:
             row |= tail_figures(table, tails, start, stop)
         if gates:
-            row["tune_residue"], row["gate_residue"] = settling(table, gates, start, level, frequency)
+            row["tune_residue"], row["gate_residue"] = settling(table, gates, start, level, vco)
             _, well, *nets = waves.window(time, table["v(vtune)"], *(table[f"v({net})"] for net in gates), start=previous, stop=stop)
             row["oxide_v"] = float(max((gate - well).max() for gate in nets))
         rows.append(row)
@@ -258,15 +269,14 @@ def run(deck, folder, name):
     return spice.run(deck.replace(OPTIONS, TIGHTER), folder, name)
 
 
-def held_frequency(header, cells, folder, point, step, name, stair=STAIR):
+def held_frequency(header, cells, folder, point, step, name):
     """Frequency in GHz of one stair (band, test, level) held from the operating point at this step."""
     probes = [f"v({node})" for node in ("tank_p", "tank_n", "outp", "outn", "vtune")]
-    params = {"band0": point["band"] & 1, "band1": point["band"] >> 1, "test": point["test"], "base": f"{point['level']:.4g}",
-              "rise": 0, "first": f"{FIRST:.4g}", "stair": f"{stair:.4g}", "step": f"{step:.4g}", "stop": f"{FIRST:.4g}"}
+    params = band_params(point["band"], point["test"], point["level"], 0, step, FIRST)
     deck = spice.compose(BENCH, header, cells, params, probes, ["run", f"wrdata {name}.txt " + " ".join(probes)])
     run(deck, folder, name)
     table = waves.read_table(Path(folder) / f"{name}.txt")
-    return stairs(table, [point["level"]], stair=stair)[0]["f_ghz"]
+    return stairs(table, [point["level"]])[0]["f_ghz"]
 
 
 def step_ratio(header, cells, folder, point, step=STEP, jobs=1):
@@ -280,7 +290,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Tuning sweep over every band code, TEST high, then TEST low in band")
     parser.add_argument("--bands", default="0,1,2,3")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time")
-    parser.add_argument("--stair", type=float, default=STAIR, help="stair length in seconds")
     parser.add_argument("--step", type=float, default=STEP, help="maximum time step in seconds")
     parser.add_argument("--check", type=float, default=0.0, help="also run the reference stair at this step, outside CI")
     options = parser.parse_args(argv)
@@ -294,22 +303,17 @@ def main(argv=None):
 
     probes = [f"v({node})" for node in PROBES + gates] + spice.SUPPLY_PROBES + tail_saves(tails)
     saves = probes + vce_saves(vce)
-    levels = [RISE * step for step in range(STAIRS)]
-
-    def simulate(name, params, step, stop, control):
-        timing = {"first": f"{FIRST:.4g}", "stair": f"{options.stair:.4g}", "step": f"{step:.4g}", "stop": f"{stop:.4g}"}
-        deck = spice.compose(BENCH, header, cells, params | timing, saves, ["run", *control])
-        return run(deck, folder, name)
+    levels = [RISE * count for count in range(len(STAIRS) + 1)]
 
     def band_run(band, test):
         # The run starts from the operating point with the tails already on, so the swing
         # overshoots once as it starts; Vce is judged over the stairs.
         name = f"sweep_band{band}_test{test}"
-        control = [f"wrdata {table_name(band, test)} " + " ".join(probes), *vce_control(vce, FIRST - MEASURE)]
-        log = simulate(name, {"band0": band & 1, "band1": band >> 1, "test": test, "base": 0, "rise": RISE},
-                       options.step, ends(STAIRS, stair=options.stair)[-1], control)
+        control = ["run", f"wrdata {table_name(band, test)} " + " ".join(probes), *vce_control(vce, FIRST - MEASURE)]
+        deck = spice.compose(BENCH, header, cells, band_params(band, test, 0, RISE, options.step, ends()[-1]), saves, control)
+        log = run(deck, folder, name)
         table = waves.read_table(folder / table_name(band, test))
-        rows = stairs(table, levels, tails, gates, stair=options.stair)
+        rows = stairs(table, levels, tails, gates)
         return worst_vce(log, vce), spice.supplies(table, header), [{"band": band, "test": test} | row for row in rows]
 
     points, supplies, worst = [], [], (-math.inf, "")
@@ -345,7 +349,7 @@ def main(argv=None):
     if options.check:
         # the stair farthest from the reference tests the correction's f squared growth too
         other = max((point for point in points if point["test"] == 1), key=lambda point: abs(point["f_ghz"] - fine))
-        check = held_frequency(header, cells, folder, other, options.check, "step_check", options.stair)
+        check = held_frequency(header, cells, folder, other, options.check, "step_check")
         print(f"* check on band {other['band']} at VTUNE {other['level']:.1f} V: corrected {other['f_ghz']:.4f} GHz, "
               f"{check:.4f} GHz held at {options.check * 1e12:g} ps, {100 * (other['f_ghz'] / check - 1):+.3f} %")
     low, high = -math.inf, math.inf

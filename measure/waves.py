@@ -70,6 +70,38 @@ def frequency(time, signal, start, stop, level=None):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def time_mean(time, signal, start, stop):
+    """Mean of signal over time from start to stop, with the ends interpolated.
+
+    Trap's steps are uneven (shorter on fast edges), so a plain mean of the samples would
+    weight the edges more than the time they last.
+    """
+    between = (time > start) & (time < stop)
+    # 1 fs of slack for an end time that was summed or printed
+    if between.sum() < 8 or start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s holds {between.sum()} samples")
+    points = np.concatenate(([start], time[between], [stop]))
+    return float(np.trapezoid(np.interp(points, time, signal), points) / (stop - start))
+
+
+def period_mean(time, signal, reference, stop, periods=3):
+    """Time mean of signal over the last whole periods of reference before stop.
+
+    The periods run from one rising zero crossing of reference to another, and the ends are
+    interpolated, so a swing at reference's frequency and its harmonics cancels whatever
+    the sampling. Trap's steps are uneven, so a plain mean of the samples would not.
+    """
+    inside = time <= stop
+    edges = crossings(time[inside], reference[inside])
+    if len(edges) < periods + 1:
+        raise MeasureError(f"{len(edges)} rising crossings before {stop:.4g} s, too few for {periods} periods")
+    first, last = edges[-periods - 1], edges[-1]
+    between = (time > first) & (time < last)
+    if between.sum() < 8 * periods:
+        raise MeasureError(f"{between.sum()} samples for {periods} periods, too few for a mean")
+    return time_mean(time, signal, first, last)
+
+
 def amplitude(time, signal, start, stop):
     """Half the peak-to-peak value in the window."""
     time, signal = window(time, signal, start=start, stop=stop)

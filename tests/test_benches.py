@@ -138,8 +138,8 @@ def test_vce_saves_each_node_once():
 def stair_table(frequencies, amplitude=0.5, output=0.4472, slip=0.0, third=0.0, kick=0.0):
     """VCO and buffer sines whose frequency steps at each stair's end; slip adds a beat to the output,
     third a third harmonic and kick a gate offset that decays with 1 ns after each step."""
-    time = np.arange(0, sweep.FIRST + 6 * sweep.STAIR, 0.25e-12)
-    ends = np.array(sweep.ends(7))
+    ends = np.array(sweep.ends())
+    time = np.arange(0, ends[-1] + 0.25e-12, 0.25e-12)
     stair = np.minimum(np.searchsorted(ends, time), 6)
     frequency = np.array(frequencies)[stair]
     phase = 2 * np.pi * np.cumsum(frequency) * 0.25e-12
@@ -177,12 +177,14 @@ def test_stairs_see_a_beating_output():
 
 
 def test_stair_residue_of_a_decaying_gate_kick():
-    # 0.6 V decaying with 1 ns, averaged over the three cycles before the window opens
+    # 0.6 V decaying with 1 ns, averaged over the three whole cycles that end within a cycle
+    # before each window opens
     rows = sweep.stairs(stair_table([38.5e9] * 7, kick=0.6), LEVELS, gates=["gate_p", "gate_n"])
-    opens, span = sweep.STAIR - sweep.MEASURE, 3 / 38.5e9
-    expected = 0.6 * 1e-9 * (math.exp(-(opens - span) / 1e-9) - math.exp(-opens / 1e-9)) / span / 1.2
-    assert rows[0]["gate_residue"] < 1e-3
-    assert [row["gate_residue"] for row in rows[1:]] == pytest.approx([expected] * 6, rel=0.03)
+    span = 3 / 38.5e9
+    expected = [0.6 * 1e-9 * (math.exp(-(opens - span) / 1e-9) - math.exp(-opens / 1e-9)) / span / 1.2
+                for opens in np.array(sweep.STAIRS) - sweep.MEASURE - 0.5 / 38.5e9]
+    assert rows[0]["gate_residue"] < 1e-4
+    assert [row["gate_residue"] for row in rows[1:]] == pytest.approx(expected, rel=0.03)
     assert all(row["tune_residue"] < 1e-3 for row in rows)
     # the gate peaks at 1.2 V and its 0.4 V swing against the well at 0 V, then at each step
     # with the whole kick on a well 0.2 V higher

@@ -156,6 +156,83 @@ def test_missing_netlist_or_header_raises(tmp_path):
         extracted.prepare(tmp_path / "cells.spice", tmp_path / "absent_header.spice", tmp_path, [VCO_P])
 
 
+# PARALLEL FINGERS
+
+FINGERS = """\
+.subckt core TP TN VTUNE GP BAND0 VSS
+X0 VTUNE GP VTUNE VTUNE sg13_lv_pmos ad=0.19p pd=1.38u as=0.4p ps=2.8u w=1u l=0.5u pre_layout=0
+X1 VTUNE GP VTUNE VTUNE sg13_lv_pmos ad=0.19p pd=1.38u as=0 ps=0 w=1u l=0.5u pre_layout=0
+X2 VTUNE GP VTUNE VTUNE sg13_lv_pmos ad=0.21p pd=1.5u as=0 ps=0 w=1u l=0.5u pre_layout=0
+X3 VTUNE GP VTUNE
++ VTUNE sg13_lv_pmos ad=0.3p pd=2u as=0.2p ps=1.2u w=1u l=0.5u pre_layout=0 m=3
+X4 VTUNE GP VTUNE VTUNE sg13_lv_pmos as=0 w=2u l=0.5u pre_layout=0
+X5 TP BAND0 VSS VSS sg13_lv_nmos as=0 w=4.6u l=0.13u pre_layout=0
+X6 TN BAND0 VSS VSS sg13_lv_nmos as=0 w=4.6u l=0.13u pre_layout=0
+X7 TP BAND0 VSS VSS sg13_lv_nmos as=0 w=4.6u l=0.13u pre_layout=0
+X8 TP TN VSS VSS npn13g2 nx=4
+X9 TP TN VSS VSS npn13g2 nx=4
+Cw0 TP TN 1e-15
+.ends core
+.subckt other A B VSS
+X1 A B VSS VSS sg13_lv_nmos as=0 w=1u l=0.13u
+X2 A B VSS VSS sg13_lv_nmos as=0 w=1u l=0.13u
+.ends other
+"""
+
+
+def devices(lines, cell="core"):
+    found = {}
+    for line in netlist.elements("\n".join(lines), cell):
+        if not line.lower().startswith("x"):
+            continue
+        name, nodes, model = netlist.instance(line)
+        found[name] = (nodes, model, extracted.parameters(line))
+    return found
+
+
+def test_parallel_fingers_become_one_device_with_m(tmp_path, capsys):
+    found = devices(prepare(tmp_path, straps=(), text=FINGERS))
+    assert sorted(found) == ["X0", "X1", "X4", "X5", "X6", "X8", "X9"]
+    # the kit computes the areas of as=0 fingers from w and ng, so they stay as=0 and apart from X0 and X3
+    assert found["X1"][2]["m"] == "2" and found["X1"][2]["as"] == "0" and "ad" not in found["X1"][2]
+    # X0 and X3 (m=3) carry areas of their own: one device of m=4 with the mean per finger
+    x0 = found["X0"][2]
+    assert x0["m"] == "4"
+    assert netlist.number(x0["as"]) == pytest.approx((0.4e-12 + 3 * 0.2e-12) / 4, rel=1e-5)
+    assert netlist.number(x0["ad"]) == pytest.approx((0.19e-12 + 3 * 0.3e-12) / 4, rel=1e-5)
+    assert netlist.number(x0["ps"]) == pytest.approx((2.8e-6 + 3 * 1.2e-6) / 4, rel=1e-5)
+    assert netlist.number(x0["pd"]) == pytest.approx((1.38e-6 + 3 * 2e-6) / 4, rel=1e-5)
+    # another width, other nets and the HBTs stay as they are
+    assert "m" not in found["X4"][2] and found["X4"][2]["w"] == "2u"
+    assert found["X5"][2]["m"] == "2" and found["X5"][0] == ["TP", "BAND0", "VSS", "VSS"]
+    assert "m" not in found["X6"][2]
+    assert found["X8"][1] == found["X9"][1] == "npn13g2"
+    assert re.search(r"(?m)^\* 6 parallel MOS instances of core written as 3 devices with m$", capsys.readouterr().out)
+
+
+def test_total_width_and_area_are_kept(tmp_path):
+    found = devices(prepare(tmp_path, straps=(), text=FINGERS))
+    pmos = [parameters for nodes, model, parameters in found.values() if model == "sg13_lv_pmos" and parameters["w"] == "1u"]
+    assert sum(int(parameters.get("m", "1")) for parameters in pmos) == 6
+    explicit = [parameters for parameters in pmos if parameters["as"] != "0"]
+    assert sum(int(p["m"]) * netlist.number(p["as"]) for p in explicit) == pytest.approx(1.0e-12, rel=1e-5)
+
+
+def test_fingers_outside_the_cell_stay(tmp_path):
+    found = devices(prepare(tmp_path, straps=(), text=FINGERS), "other")
+    assert sorted(found) == ["X1", "X2"] and all("m" not in parameters for _, _, parameters in found.values())
+
+
+@pytest.mark.parametrize("line", ["X10 VTUNE GP VTUNE VTUNE sg13_lv_pmos as=0 w=1u l=0.5u m=0",
+                                  "X10 VTUNE GP VTUNE VTUNE sg13_lv_pmos as=0 w=1u l=0.5u m=1.5",
+                                  "X10 VTUNE GP VTUNE VTUNE sg13_lv_pmos as=big w=1u l=0.5u",
+                                  "X10 VTUNE GP VTUNE sg13_lv_pmos as=0 w=1u l=0.5u",
+                                  "X10 VTUNE GP VTUNE VTUNE sg13_lv_pmos as= w=1u l=0.5u"])
+def test_garbled_finger_raises(tmp_path, line):
+    with pytest.raises(MeasureError):
+        prepare(tmp_path, straps=(), text=FINGERS.replace("Cw0", f"{line}\nCw0"))
+
+
 # CURRENT LAYOUT
 
 def test_current_layout_straps_are_inserted(tmp_path):

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import waves
+from measure.waves import MeasureError
 
 
 def sine(frequency, amplitude=1.0, phase=0.0, stop=2e-9, step=0.25e-12):
@@ -32,6 +33,56 @@ def test_crossings_rising_and_falling():
     signal = np.array([-1.0, 1.0, 1.0, -1.0])
     assert waves.crossings(time, signal) == pytest.approx([0.5])
     assert waves.crossings(time, signal, rising=False) == pytest.approx([2.5])
+
+
+def uneven_time(stop, seed=3):
+    # steps of 0.05 to 1 ps, as trap takes them
+    steps = np.random.default_rng(seed).uniform(0.05e-12, 1e-12, int(2 * stop / 0.5e-12))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def test_period_mean_cancels_the_swing_on_uneven_steps():
+    time = uneven_time(1e-9)
+    reference = np.sin(2 * np.pi * 38.5e9 * time)
+    signal = 1.22 + 0.4 * np.sin(2 * np.pi * 38.5e9 * time + 0.7) + 0.05 * np.cos(4 * np.pi * 38.5e9 * time)
+    assert waves.period_mean(time, signal, reference, 0.9e-9) == pytest.approx(1.22, abs=1e-4)
+    # the plain mean of the same samples over three cycles misses by millivolts
+    keep = (time > 0.9e-9 - 3 / 38.5e9) & (time <= 0.9e-9)
+    assert abs(signal[keep].mean() - 1.22) > 1e-3
+
+
+def test_period_mean_of_a_ramp_is_its_middle():
+    time = uneven_time(1e-9)
+    reference = np.sin(2 * np.pi * 40e9 * time)
+    # crossings at whole multiples of 25 ps: the last three periods before 0.99 ns are 0.9 to 0.975 ns
+    assert waves.period_mean(time, 2.0 * time / 1e-9, reference, 0.99e-9) == pytest.approx(2.0 * 0.9375, rel=1e-4)
+    assert waves.period_mean(time, 2.0 * time / 1e-9, reference, 0.99e-9, periods=1) == pytest.approx(2.0 * 0.9625, rel=1e-4)
+
+
+def test_time_mean_weighs_time_not_samples():
+    # 0 V for 1 ns in 1000 samples, then 1 V for 1 ns in 10: the mean over time is 0.5 V
+    time = np.concatenate((np.linspace(0, 1e-9, 1001), np.linspace(1.1e-9, 2e-9, 10)))
+    signal = (time > 1e-9).astype(float)
+    assert waves.time_mean(time, signal, 0.0, 2e-9) == pytest.approx(0.5, abs=0.06)
+    assert abs(signal.mean() - 0.5) > 0.4
+    assert waves.time_mean(time, 3.0 * time / 1e-9, 0.25e-9, 1.75e-9) == pytest.approx(3.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 1e-9), (0.5e-9, 3e-9), (0.5e-9, 0.501e-9)])
+def test_time_mean_outside_or_short_window_raises(start, stop):
+    time = np.linspace(0, 2e-9, 2001)
+    with pytest.raises(MeasureError):
+        waves.time_mean(time, time, start, stop)
+
+
+def test_period_mean_needs_periods():
+    time = np.arange(0, 1e-9, 0.25e-12)
+    reference = np.sin(2 * np.pi * 38.5e9 * time)
+    with pytest.raises(MeasureError):
+        waves.period_mean(time, reference, reference, 60e-12)
+    with pytest.raises(MeasureError):
+        waves.period_mean(time, reference, np.zeros_like(time), 0.9e-9)
 
 
 def test_amplitude_and_power():
