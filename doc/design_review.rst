@@ -265,7 +265,7 @@ none does yet. "Pending" means the covering part is on the pending list in
        VTUNE and the gates over whole VCO periods before each window and prints the worst
        residue.
      - Project rows ``tuning_monotonic``, ``varactor_oxide`` and ``tuning_settled`` at every
-       corner (CI run of RUN).
+       corner (CI run of 973b921, worst residue 0.693 % at ff_cold).
    * - 30
      - ``benches/core_vco.sp`` biased the tails from 4-finger diodes on ideal 0.4 mA legs,
        58 % above the bias block's current, and held 34 to 43 GHz.

@@ -559,4 +559,7 @@ Two plain means of uneven trap samples were also replaced by means over time
 (``waves.time_mean``): the whole-circuit run's supply power and the sweep's tail currents
 and margins.
 
+The CI run of 973b921, with the fingers merged and the shorter stairs, took 99.0
+CPU-minutes and 916 s, and its largest settling residue was 0.693 % (ff_cold).
+
 

@@ -83,13 +83,14 @@ FLAG and DONE as outputs, at VDDL levels.
 
 Every figure below is the worst over the four corners (tt at 1.5, 2.5 and 1.2 V and 27 C;
 ss_hot and ss_cold at 1.425, 2.375 and 1.14 V and 125 C or -40 C; ff_cold at 1.575, 2.625
-and 1.26 V and -40 C), from the `.ci/run` of commit 8619d2e on a fresh clone with an empty
+and 1.26 V and -40 C), from the `.ci/run` of commit 973b921 on a fresh clone with an empty
 HOME, which ran `signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on
 `signoff/erdilb.toml` (SIGNOFF OPEN, every failure on the pending list). Every bench
 printed the supplies it simulated, and they match the corner.
 
 The sweep, start-up and chain benches hold the extracted core (Magic, capacitance only,
-with the straps' estimate and the wires at `cap_cpara`) and the other blocks as schematics;
+with the straps' estimate, the wires at `cap_cpara` and the parallel fingers merged) and the
+other blocks as schematics;
 signoff marks such a row "on the schematic" because those blocks are not drawn. The lock
 and ring-down benches run the buffer alone as a schematic, with the wire capacitance that
 the extracted core puts on its nets. Nothing here comes from the model, which is not
@@ -106,7 +107,7 @@ written yet.
 | whole circuit, output frequency at band code 2 and 0.6 V | 38.0 to 39.0 GHz | 38.33 GHz | tt | extracted |
 | whole circuit, buffer locked | 1 | 1 | every corner | extracted |
 | whole circuit, count against the simulated frequency | at most 1 count | 0.94 counts | ss_hot | extracted |
-| total power with the test mode on | at most 130 mW | 97.3 mW | tt | extracted |
+| total power with the test mode on | at most 130 mW | 97.33 mW | tt | extracted |
 | highest HBT Vce over the sweep's stairs | at most 1.6 V | 1.513 V | ff_cold | extracted |
 | highest HBT Vce in the whole circuit, enable to power-down | at most 1.6 V | 1.464 V | ff_cold | extracted |
 | detector, falling 1 dB steps from -12 to +9 dBm | 0 | 0 | every corner and 8 samples at tt | no core |
@@ -120,10 +121,10 @@ The project's own rows:
 | row | limit | worst figure | at | netlist of the core |
 |---|---|---|---|---|
 | output power with TEST low / TEST high | at least 0 dBm | 1.58 / 1.72 dBm | ss_hot | extracted |
-| weakest VCO amplitude of the sweep against the lock drive | at least 260 mV | 286.5 mV | ss_hot | extracted |
-| least Kvco between neighbouring stairs | at least 0 GHz/V | 0.289 GHz/V | ss_cold | extracted |
+| weakest VCO amplitude of the sweep against the lock drive | at least 260 mV | 286.7 mV | ss_hot | extracted |
+| least Kvco between neighbouring stairs | at least 0 GHz/V | 0.286 GHz/V | ss_cold | extracted |
 | varactor gate against its well | at most 1.6 V | 1.576 V | ff_cold | extracted |
-| stairs settled when their windows open | at most 1 % | 1.72 % (pending) | ff_cold | extracted |
+| stairs settled when their windows open | at most 1 % | 0.693 % | ff_cold | extracted |
 | tail saturation margin (Vds less Vdsat less 50 mV) | at least 0 mV | 28.6 mV | ss_hot | extracted |
 | whole circuit, output frequency over DIVOUT frequency | 128 within 0.1 % | 127.9 | ss_hot | extracted |
 | divider alone at 36 and 41.5 GHz, 0.2 V a side | 128 within 0.1 % | 128.0 to 128.1 | tt, ss_cold | no core |
@@ -139,9 +140,10 @@ Notes on these figures:
 
 - The sweep runs every band code with TEST high, then TEST low at the band codes with a
   stair in 38.0 to 39.0 GHz. VTUNE steps by 0.2 V from a 1 kohm source, and each stair
-  is measured over its last 0.5 ns. The stairs are 3.7 ns, and the sweep prints the largest
-  distance of VTUNE and the varactor gates from their final values when a window opens
-  (`settle_residue_pct`). That figure is still over its 1 % row (see the pending list).
+  is measured over its last 0.5 ns. The stairs shorten from 4.4 ns for the first step to
+  2.85 ns for the last, and the sweep prints the largest distance of VTUNE and the varactor
+  gates from their final values when a window opens (`settle_residue_pct`), read over three
+  whole VCO periods.
 - Trap at 1 ps reads the tank 0.3 to 0.4 % low. The sweep reruns the stair nearest
   38.5 GHz at 1 ps and at 0.25 ps from the operating point, prints that ratio
   (`step_ratio`, 1.0029 to 1.0042) and scales every stair by it, with the error growing
@@ -156,7 +158,7 @@ Notes on these figures:
 - The buffer does not free-run at any corner, so it follows its drive over the whole lock
   search of +/- 2 GHz. The lock rows print the search's reach, not an edge. The lock bench
   drives the buffer at 260 mV, under the weakest VCO amplitude of the slow corners' sweeps
-  (286.5 mV at ss_hot in band code 3, out of band there).
+  (286.7 mV at ss_hot in band code 3, out of band there).
 - The start-up bench runs band code 1 at 0.3 V.
 - The detector bench drives the detector from a 100 ohm source without the divider on the
   same load, which reads the fall about 0.4 mV low (tt).
@@ -172,9 +174,10 @@ Notes on these figures:
 - The logic's own current is not in the power figure, because the counter runs as RTL in
   d_cosim and draws nothing. Its budget is about 1 mA at 1.2 V.
 
-The `.ci/run` of commit 8619d2e took 1835 s on 8 cores and 179.9 CPU-minutes, over the
-150 CPU-minutes in which a 2-core machine would finish inside CI's 120 minutes. That is on
-the pending list. The settled sweep and the whole-circuit run take most of it.
+The `.ci/run` of commit 973b921 took 916 s on 8 cores and 99.0 CPU-minutes, inside the 150
+CPU-minutes in which a 2-core machine would finish within CI's 120 minutes. The sweep and
+the whole-circuit run take most of it. Those benches merge the extracted core's parallel
+MOS fingers into devices with m, which halved their runs (see `doc/failures.rst`).
 
 ## Running
 
