@@ -1,6 +1,6 @@
 erdilb whole circuit with the test counter, one period of a 40 MHz reference
 .param band0=0 band1=1 tune=0.6
-* the band code and VTUNE, enable, disable, start, ref_first, ref_period, stop and step come from measure.chain
+* measure.chain sets the band code, VTUNE and every time and step
 
 * SUPPLIES AND BENCH CURRENT
 vcc vcc 0 {vdd}
@@ -42,11 +42,11 @@ cdet det 0 20f
 cdetref detref 0 20f
 
 * TANK NOISE
-* 2 uA rms in 10 ps steps: the tank's 8.7 pA/rtHz from .noise over 50 GHz
+* 2 uA rms in 10 ps steps, the tank's 8.7 pA/rtHz from .noise over 50 GHz
 ikick xdut.tank_p xdut.tank_n trrandom(2 10p 0 2u 0)
 
-* Trap at 1 ps reads the carrier 0.8 % higher than gear, within 0.2 % of the sweep's
-* stairs, and reltol 1e-3 moves it 0.01 % at 0.85 of the cost.
+* Trap at 1 ps, as in the sweep, reads the tank 0.3 to 0.4 % low. measure.chain scales the
+* output frequency by the step ratio at the same band code and VTUNE.
 .options method=trap reltol=1e-3
 .tran {step} {stop} 0 {step}
 .end

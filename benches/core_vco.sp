@@ -30,7 +30,7 @@ rload outp outn 100
 * 20 ps of 200 uA across the tank, since devices are silent in transient
 ikick tp tn pulse(0 200u 50p 5p 5p 20p 1)
 
-* Trap at 1 ps reads the tank about 0.4 % low; at 0.25 ps the error is about 0.03 %.
+* Trap at 1 ps reads the tank about 0.4 % low, so measure.core_vco runs at 0.25 ps (about 0.03 %).
 .options method=trap reltol=1e-3
 .tran {step} {stop} 0 {step}
 .end

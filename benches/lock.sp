@@ -21,15 +21,15 @@ rdrivep drive_p inp 50
 rdriven drive_n inn 50
 
 * BUFFER, ITS LINE AND LOADS
-* the VCO half of the lines cell is left open
+* The VCO half of the lines cell is left open. Only the divider's input stage is placed, as in
+* the sweep. It is all that loads the buffer, while the later stages and the converter would
+* cost most of each run.
 xbias iref en test vbb vbuf vvar gate_vco gate_buf gate_cross bias_det bias_div vcc 0 bias
 xbuffer inp inn outp outn vbb vbuf gate_buf gate_cross 0 buffer
 xlines open_p open_n outp outn vcc lines
 rload outp outn 100
 xdetector outp outn det detref bias_det vcc 0 detector
-xdivider outp outn div_p div_n bias_div vdiv 0 divider
-xconverter div_p div_n divout en test vddl vcc 0 converter
-cdivout divout 0 50f
+xdivider outp outn ck2p ck2n div_line bias_div vdiv 0 divider_input
 cdet det 0 20f
 cdetref detref 0 20f
 

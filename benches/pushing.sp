@@ -1,6 +1,6 @@
 erdilb VCO supply pushing at band code 2 and 0.6 V
 .param vdd=1.5 vdiv=2.5 vlogic=1.2
-* band code 2 at 0.6 V; keep these on the band that holds 38.5 GHz at typical
+* band code 2 at 0.6 V, the band that holds 38.5 GHz at typical
 .param band0=0 band1=1 tune=0.6
 * VCC step about the corner's own supply, set by the control block
 .param push=0
@@ -12,7 +12,7 @@ vlogic vddl 0 {vlogic}
 iref vcc iref 50u
 
 * CONTROL INPUTS
-* enabled from the operating point; CMOS drivers behind 200 ohm
+* enabled from the operating point, CMOS drivers behind 200 ohm
 ven en_src 0 {vlogic}
 ren en_src en 200
 vtest test_src 0 {vlogic}
@@ -34,7 +34,7 @@ cdet det 0 20f
 cdetref detref 0 20f
 
 * TANK NOISE
-* as in the start-up bench: 2 uA rms in 10 ps steps
+* 2 uA rms in 10 ps steps, as in the start-up bench
 ikick xdut.tank_p xdut.tank_n trrandom(2 10p 0 2u 0)
 
 .save v(xdut.tank_p) v(xdut.tank_n) v(vcc) v(vdiv) v(vddl)
@@ -44,7 +44,7 @@ ikick xdut.tank_p xdut.tank_n trrandom(2 10p 0 2u 0)
 set wr_singlescale
 set wr_vecnames
 
-* 25 MV BELOW AND ABOVE
+* VCC STEPS BELOW AND ABOVE
 foreach step -0.025 0.025
   alterparam push = $step
   reset

@@ -1,5 +1,6 @@
-erdilb start-up from enable
-.param enable=1n
+erdilb start-up from enable and power-down
+.param band0=0 band1=0 tune=0.6
+* enable, disable, step and stop come from measure.startup
 
 * SUPPLIES AND BENCH CURRENT
 vcc vcc 0 {vdd}
@@ -9,15 +10,15 @@ iref vcc iref 50u
 
 * CONTROL INPUTS
 * CMOS drivers modelled as 20 ps edges behind 200 ohm
-ven en_src 0 pwl(0 0 {enable} 0 {enable+20p} {vlogic})
+ven en_src 0 pwl(0 0 {enable} 0 {enable+20p} {vlogic} {disable} {vlogic} {disable+20p} 0)
 ren en_src en 200
 vtest test_src 0 {vlogic}
 rtest test_src test 200
-vband0 band0_src 0 {vlogic}
+vband0 band0_src 0 {band0*vlogic}
 rband0 band0_src band0 200
-vband1 band1_src 0 0
+vband1 band1_src 0 {band1*vlogic}
 rband1 band1_src band1 200
-vtune tune_src 0 0.3
+vtune tune_src 0 {tune}
 rtune tune_src vtune 1k
 
 * MACRO AND LOADS
@@ -32,8 +33,7 @@ cdetref detref 0 20f
 * 2 uA rms in 10 ps steps: the tank's 8.7 pA/rtHz from .noise over 50 GHz
 ikick xdut.tank_p xdut.tank_n trrandom(2 10p 0 2u 0)
 
-.save v(vcc) v(vdiv) v(vddl) v(en) v(xdut.tank_p) v(xdut.tank_n) v(xdut.vbb) v(xdut.xcore.xvco_tail) v(xdut.xcore.xbuffer_tail) v(xdut.xcore.xbuffer_cross_tail)
-.options method=gear
-.tran 1p 10n 0 1p
+.options method=trap reltol=1e-3
+.tran {step} {stop} 0 {step}
 
 .end

@@ -28,7 +28,7 @@ xturn_d turn turn VCC VCC sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.6p as=4.6p pd=26u 
 xturn_off turn en_h VCC VCC sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * CORE LEGS
-* 0.4 mA each into a 20 um diode
+* 0.4 mA each
 xleg_v gvco_diode turn VCC VCC sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.6p as=4.6p pd=26u ps=26u
 xdio_v gvco_diode gvco_diode VSS VSS sg13_lv_nmos w=20.4u l=0.3u ng=2 ad=2.8p as=5.5p pd=21.4u ps=42.8u  ; 10.2 um fingers, as the VCO tail has
 * Each tail gate is fed through a resistor, so that its current rises over a few tenths
@@ -38,11 +38,16 @@ xdio_v gvco_diode gvco_diode VSS VSS sg13_lv_nmos w=20.4u l=0.3u ng=2 ad=2.8p as
 xrc_v gvco_diode GVCO VSS rppd w=2u l=2.6u
 xoff_v GVCO en_b VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=2p as=2p pd=12u ps=12u
 xleg_b gbuf_diode turn VCC VCC sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.6p as=4.6p pd=26u ps=26u
-xdio_b gbuf_diode gbuf_diode VSS VSS sg13_lv_nmos w=20u l=0.3u ng=1 ad=5.4p as=5.4p pd=40.6u ps=40.6u
+* The buffer tail is 30.5 times this leg (12.1 mA at tt), which keeps the output at ss_hot near
+* 1.5 dBm with the smaller cross tail below.
+xdio_b gbuf_diode gbuf_diode VSS VSS sg13_lv_nmos w=19u l=0.3u ng=1 ad=5.13p as=5.13p pd=38.6u ps=38.6u
 xrc_b gbuf_diode GBUF VSS rppd w=2u l=3.1u
 xoff_b GBUF en_b VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=2p as=2p pd=12u ps=12u
 xleg_x gcross_diode turn VCC VCC sg13_lv_pmos w=20u l=0.5u ng=4 ad=4.6p as=4.6p pd=26u ps=26u
-xdio_x gcross_diode gcross_diode VSS VSS sg13_lv_nmos w=20u l=0.3u ng=1 ad=5.4p as=5.4p pd=40.6u ps=40.6u
+* The cross tail is 10 times this leg (4.0 mA at ff_cold), about 15 % less than with a 20 um diode.
+* At 4.5 mA the buffer's own mode on the VCO tank decayed only 0.98 a cycle at ff_cold, where the
+* HBT gm is highest, and one mismatch sample grew.
+xdio_x gcross_diode gcross_diode VSS VSS sg13_lv_nmos w=23u l=0.3u ng=1 ad=6.21p as=6.21p pd=46.6u ps=46.6u
 xrc_x gcross_diode GCROSS VSS rppd w=1u l=3.8u
 xoff_x GCROSS en_b VSS VSS sg13_hv_nmos w=8u l=0.45u ng=2 ad=2p as=2p pd=12u ps=12u
 
@@ -62,15 +67,19 @@ xhold_test test_gate test_h VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0
 
 * VBB REPLICA
 * tail nodes near 0.42 V, one Nx 1 diode at about the pairs' current density
-* The switch has its own inverter, quick to turn on and slow to turn off. In
+* The switches have their own inverter, quick to turn on and slow to turn off. In
 * power-down the tails must stop before VBB and the tail nodes fall, or the
-* still ringing tanks lift Vce past 1.6 V.
+* still ringing tanks lift Vce past 1.6 V. At enable VBB must lead the tails: with
+* both switches' 300 um of gate on a 4 um pull-down, VBB rose 1 ns after the VCO tail
+* and the first swings reached 1.587 V at ff_cold.
 xrep_p rep_off en_h VCC VCC sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xrep_n rep_off en_h VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xrep_n rep_off en_h VSS VSS sg13_hv_nmos w=16u l=0.45u ng=4 ad=4p as=4p pd=20u ps=20u
 xvbb_sw rep_top rep_off VCC VCC sg13_hv_pmos w=60u l=0.45u ng=12 ad=15p as=15p pd=84u ps=84u
-xvbb_rt rep_top VBUF VSS rppd w=2u l=1.2u
-* buffer bases sit one step above VBB, which lifts the buffer tail and lowers its Vce
-xvbb_rs VBUF VBB VSS rppd w=4u l=2.6u
+xvbb_rt rep_top VBUF VSS rppd w=2u l=0.55u
+* Buffer bases sit 0.11 to 0.15 V above VBB, which lifts the buffer tail and lowers its Vce
+* (1.48 V at ff_cold, 1.51 V with a 0.1 V step). The two resistors together set VBB, so a
+* larger step is taken from xvbb_rt.
+xvbb_rs VBUF VBB VSS rppd w=4u l=3.9u
 * power-down: VBB kept near 0.75 V, so the emitters float up and no HBT sees the full VCC
 xvbb_hold VCC VBB VSS rhigh w=0.5u l=15u
 xvbb_q VBB VBB rep_em VSS npn13G2 Nx=1

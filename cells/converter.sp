@@ -10,7 +10,7 @@ xonp on dis VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=
 xonn on dis VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
 * BIAS
-* 0.1 mA reference. The gate bias is tapped 0.26 V above the diode to leave the tail sink some headroom.
+* 0.1 mA reference. The gate bias is tapped 0.24 V above the diode to leave the tail sink some headroom.
 xhead ref dis VDDL VDDL sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 xrtop ref vg VSS rppd w=1u l=14u
 xrbot vg diode VSS rppd w=1u l=9.8u
@@ -58,7 +58,7 @@ xhold_n gn down VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.68p as=1.36p pd=4.68
 * PAIR
 xm1 d1 gp tail VSS sg13_lv_nmos w=6u l=0.3u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u
 xm2 d2 gn tail VSS sg13_lv_nmos w=6u l=0.3u ng=2 ad=0.9p as=1.8p pd=6.6u ps=13.2u
-* 0.4 mA tail, four copies of the diode
+* 0.3 mA tail at tt, four copies of the diode
 xt1 tail diode VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xt2 tail diode VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u
 xt3 tail diode VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.2p as=1.2p pd=8.6u ps=8.6u

@@ -14,7 +14,10 @@ xqbias nbias nbias nbiaslow VSS npn13G2 Nx=1
 xcbias nbias VCC cap_cmim w=8u l=8u
 xrbasep nbias basep VSS rppd w=0.5u l=4.5u   ; 2.5 kohm, well above the 190 ohm of the base node, and short for little end capacitance
 xrbasen nbias basen VSS rppd w=0.5u l=4.5u
-xrbaseref nbias baseref VSS rppd w=0.5u l=4.5u   ; same drop from base current as the signal side
+* The reference is built like the signal side, two followers at 25 uA each with their own
+* base resistor, so DET - DETREF holds no Vt ln 2 with no drive.
+xrbaserefp nbias baserefp VSS rppd w=0.5u l=4.5u
+xrbaserefn nbias baserefn VSS rppd w=0.5u l=4.5u
 
 * COUPLING
 * 18.9 fF against about 6 fF at the base, 0.76 of the swing and 4.93 fF at INP at tt.
@@ -26,7 +29,8 @@ xccn INN basen cap_cmim w=3.5u l=3.5u
 * PEAK FOLLOWERS
 xqp VCC basep DET VSS npn13G2 Nx=1   ; smallest device for the least base capacitance
 xqn VCC basen DET VSS npn13G2 Nx=1
-xqref VCC baseref DETREF VSS npn13G2 Nx=1
+xqrefp VCC baserefp DETREF VSS npn13G2 Nx=1
+xqrefn VCC baserefn DETREF VSS npn13G2 Nx=1
 
 * HOLD AND SINKS
 * 0.5 pF: DET follows a rising input with Vt/50 uA times the hold, 0.34 ns at 125 C,
@@ -41,7 +45,8 @@ xwinp INP VSS cparasitic c=0.3f
 xwinn INN VSS cparasitic c=0.3f
 xwbasep basep VSS cparasitic c=0.2f
 xwbasen basen VSS cparasitic c=0.2f
-xwbaseref baseref VSS cparasitic c=0.2f
+xwbaserefp baserefp VSS cparasitic c=0.2f
+xwbaserefn baserefn VSS cparasitic c=0.2f
 xwdet DET VSS cparasitic c=2f
 xwdetref DETREF VSS cparasitic c=2f
 xwbias nbias VSS cparasitic c=1f

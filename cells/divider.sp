@@ -27,7 +27,7 @@ xwh eh vss cparasitic c=1f
 .ends divider_latch
 
 * INPUT STAGE
-* bias input, followers and the first stage: all that loads the buffer output
+* bias input, followers and the first stage, all that loads the buffer output
 .subckt divider_input INP INN CK2P CK2N LINE IBIAS VDIV VSS
 * BIAS INPUT
 * The pin takes an lv diode near 0.5 V rather than the 0.9 V hv diode of the sinks, so the bias
@@ -49,12 +49,12 @@ xpgw pgate VSS cparasitic c=5f
 xp_line LINE pgate VDIV VDIV sg13_hv_pmos w=112u l=0.45u ng=28 ad=28p as=28p pd=168u ps=168u  ; 14 units
 
 * SINK LINE
-* 1.0 mA diode, six mirror units
+* 1.1 mA diode, six mirror units
 xk_line LINE LINE VSS VSS sg13_hv_nmos w=120u l=0.45u ng=24 ad=28.8p as=43.2p pd=72u ps=108u  ; 6 units
 xbw LINE VSS cparasitic c=60f  ; line across the block
 
 * INPUT FOLLOWERS
-* 26 fF in series with about 15 fF at the base gives 8.7 fF seen from INP
+* 27 fF couplings, so INP sees about 8.6 fF at 38.5 GHz with its wiring
 xcp INP bp cap_cmim w=4.2u l=4.2u
 xcn INN bn cap_cmim w=4.2u l=4.2u
 xcpw bp VSS cparasitic c=0.8f  ; MIM bottom plate
@@ -66,7 +66,7 @@ xbnw bn VSS cparasitic c=2f
 * bases held at VDIV, the follower then sits where the CML outputs do
 xrbp VDIV bp VSS rppd w=0.5u l=3.5u
 xrbn VDIV bn VSS rppd w=0.5u l=3.5u
-* 3 mA each: slews 0.2 V into 60 fF at 41 GHz
+* 3 mA each, enough to slew 0.2 V into 60 fF at 41 GHz
 xfp VDIV bp ck1p VSS npn13G2 Nx=2
 xfn VDIV bn ck1n VSS npn13G2 Nx=2
 xck1pw ck1p VSS cparasitic c=15f  ; route to stage 1
@@ -78,7 +78,7 @@ xk_ks1n ks1n LINE VSS VSS sg13_hv_nmos w=300u l=0.45u ng=60 ad=72p as=108p pd=18
 
 * STAGE 1
 * sinks hang behind rppd drops on every follower, so that their drain junctions stay off the clock lines
-* 2.4 mA latches, 0.26 V swing, 1.0 mA shifters
+* 2.2 mA latches, 0.23 V swing, 1.0 mA shifters
 xm1 s1n s1p ck1p ck1n m1p m1n tm1 VDIV VSS divider_latch nxc=2 nxd=2 rw=4.0u rl=1.4u cw=4f
 xs1 m1p m1n ck1n ck1p s1p s1n ts1 VDIV VSS divider_latch nxc=2 nxd=2 rw=4.0u rl=1.4u cw=4f
 xk_tm1 tm1 LINE VSS VSS sg13_hv_nmos w=240u l=0.45u ng=48 ad=57.6p as=86.4p pd=144u ps=216u  ; 12 units
@@ -96,7 +96,7 @@ xk_ks2n ks2n LINE VSS VSS sg13_hv_nmos w=100u l=0.45u ng=20 ad=24p as=36p pd=60u
 * LATER STAGES
 .subckt divider_stages CK2P CK2N OUTP OUTN LINE VDIV VSS
 * STAGE 2
-* 1.6 mA latches, 0.32 V swing, 0.8 mA shifters
+* 1.4 mA latches, 0.29 V swing, 0.8 mA shifters
 xm2 s2n s2p CK2P CK2N m2p m2n tm2 VDIV VSS divider_latch nxc=1 nxd=1 rw=2.0u rl=1.3u cw=3f
 xs2 m2p m2n CK2N CK2P s2p s2n ts2 VDIV VSS divider_latch nxc=1 nxd=1 rw=2.0u rl=1.3u cw=3f
 xk_tm2 tm2 LINE VSS VSS sg13_hv_nmos w=160u l=0.45u ng=32 ad=38.4p as=57.6p pd=96u ps=144u  ; 8 units
@@ -111,7 +111,7 @@ xrf2n ck3n ks3n VSS rppd w=2u l=3.59u  ; 0.4 V drop
 xk_ks3n ks3n LINE VSS VSS sg13_hv_nmos w=80u l=0.45u ng=16 ad=19.2p as=28.8p pd=48u ps=72u  ; 4 units
 
 * STAGE 3
-* 1.0 mA latches, 0.33 V swing, 0.4 mA shifters
+* 0.9 mA latches, 0.29 V swing, 0.4 mA shifters
 xm3 s3n s3p ck3p ck3n m3p m3n tm3 VDIV VSS divider_latch nxc=1 nxd=1 rw=1.0u rl=1.0u cw=3f
 xs3 m3p m3n ck3n ck3p s3p s3n ts3 VDIV VSS divider_latch nxc=1 nxd=1 rw=1.0u rl=1.0u cw=3f
 xk_tm3 tm3 LINE VSS VSS sg13_hv_nmos w=100u l=0.45u ng=20 ad=24p as=36p pd=60u ps=90u  ; 5 units
@@ -126,7 +126,7 @@ xrf3n ck4n ks4n VSS rppd w=1u l=3.59u  ; 0.4 V drop
 xk_ks4n ks4n LINE VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8 ad=9.6p as=14.4p pd=24u ps=36u  ; 2 units
 
 * STAGE 4
-* 0.4 mA latches, 0.36 V swing, 0.2 mA shifters
+* 0.36 mA latches, 0.32 V swing, 0.2 mA shifters
 xm4 s4n s4p ck4p ck4n m4p m4n tm4 VDIV VSS divider_latch nxc=1 nxd=1 rw=0.5u rl=1.5u cw=3f
 xs4 m4p m4n ck4n ck4p s4p s4n ts4 VDIV VSS divider_latch nxc=1 nxd=1 rw=0.5u rl=1.5u cw=3f
 xk_tm4 tm4 LINE VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8 ad=9.6p as=14.4p pd=24u ps=36u  ; 2 units
@@ -141,7 +141,7 @@ xrf4n ck5n ks5n VSS rppd w=0.5u l=3.59u  ; 0.4 V drop
 xk_ks5n ks5n LINE VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 ad=4.8p as=7.2p pd=12u ps=18u  ; 1 unit
 
 * STAGE 5
-* 0.4 mA latches, 0.36 V swing, 0.2 mA shifters
+* 0.36 mA latches, 0.32 V swing, 0.2 mA shifters
 xm5 s5n s5p ck5p ck5n m5p m5n tm5 VDIV VSS divider_latch nxc=1 nxd=1 rw=0.5u rl=1.5u cw=3f
 xs5 m5p m5n ck5n ck5p s5p s5n ts5 VDIV VSS divider_latch nxc=1 nxd=1 rw=0.5u rl=1.5u cw=3f
 xk_tm5 tm5 LINE VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8 ad=9.6p as=14.4p pd=24u ps=36u  ; 2 units
@@ -156,7 +156,7 @@ xrf5n ck6n ks6n VSS rppd w=0.5u l=3.59u  ; 0.4 V drop
 xk_ks6n ks6n LINE VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 ad=4.8p as=7.2p pd=12u ps=18u  ; 1 unit
 
 * STAGE 6
-* 0.4 mA latches, 0.36 V swing, 0.2 mA shifters
+* 0.36 mA latches, 0.32 V swing, 0.2 mA shifters
 xm6 s6n s6p ck6p ck6n m6p m6n tm6 VDIV VSS divider_latch nxc=1 nxd=1 rw=0.5u rl=1.5u cw=3f
 xs6 m6p m6n ck6n ck6p s6p s6n ts6 VDIV VSS divider_latch nxc=1 nxd=1 rw=0.5u rl=1.5u cw=3f
 xk_tm6 tm6 LINE VSS VSS sg13_hv_nmos w=40u l=0.45u ng=8 ad=9.6p as=14.4p pd=24u ps=36u  ; 2 units
@@ -171,7 +171,7 @@ xrf6n ck7n ks7n VSS rppd w=0.5u l=3.59u  ; 0.4 V drop
 xk_ks7n ks7n LINE VSS VSS sg13_hv_nmos w=20u l=0.45u ng=4 ad=4.8p as=7.2p pd=12u ps=18u  ; 1 unit
 
 * STAGE 7
-* 0.6 mA latches, 0.39 V swing
+* 0.54 mA latches, 0.35 V swing
 xm7 OUTN OUTP ck7p ck7n m7p m7n tm7 VDIV VSS divider_latch nxc=1 nxd=1 rw=0.5u rl=1.0u cw=3f
 xs7 m7p m7n ck7n ck7p OUTP OUTN ts7 VDIV VSS divider_latch nxc=1 nxd=1 rw=0.5u rl=1.0u cw=3f
 xk_tm7 tm7 LINE VSS VSS sg13_hv_nmos w=60u l=0.45u ng=12 ad=14.4p as=21.6p pd=36u ps=54u  ; 3 units

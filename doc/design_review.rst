@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation
 against the kit's model cards. A second reading of the plan added two cases, and a
 reading of the first drawn core (rows 25 to 31) added seven more, each with a short run
-beside a CI build of that core. Each
+beside a CI build of that core, and a reading of the benches on the redrawn core (rows 32
+to 38) seven more. Each
 finding below is kept with the test or run that covers it now, or with the reason why
 none does yet. "Pending" means the covering part is on the pending list in
 ``signoff/pending``.
@@ -281,4 +282,67 @@ none does yet. "Pending" means the covering part is on the pending list in
      - The switches have 11 and 21 fingers, and the layout script draws the schematic's
        count.
      - ``test_band_switches_have_odd_finger_counts``. LVS does not compare finger counts.
-
+   * - 32
+     - Lock could not fail. The buffer follows any drive, every lock run printed the
+       search's 2000 MHz, and the phase drift over 0.7 ns passed a buffer that free-ran
+       20 MHz away (4.7 degrees) or carried a spur at 20 % (3.9 degrees). The output at 2 GHz
+       off at ss_hot was quoted as 283 mV; the rebuilt bench reads 318.5 mV (-2.95 dBm).
+     - serious
+     - Lock is judged by the phase drift and by the strongest component away from the
+       drive and its harmonics, 20 dB down. The lock bench confirms each edge over 25 ns and
+       prints the output power at both edges. The whole-circuit run and the sweep judge the
+       same way over their own windows.
+     - ``tests/test_lock.py`` on known tones, spurs and garbled tables; the lock rows at
+       every corner and over 8 samples at tt. A buffer made to free-run (three times the
+       cross tail, no load) was caught at 40.5 GHz in a ``signoff sim``.
+   * - 33
+     - DET had two followers on one sink and DETREF one, so DET - DETREF carried Vt ln 2
+       with no signal (18.8 mV at tt, 25.3 mV at ss_hot), more than half of the -12 dBm
+       reading.
+     - serious
+     - DETREF has two followers with their own base resistors on an equal hold and sink.
+     - Project rows ``detector_offset`` at every corner and ``detector_offset_mismatch``
+       over 8 samples at tt. The mismatch row is missed (7.38 mV) and is on the pending
+       list after three recorded attempts.
+   * - 34
+     - The ring-down bench put 50 ohm on each buffer input, which damps the pair's
+       collector-base feedback.
+     - serious
+     - The bench drives the buffer from the drawn core's VCO tank with the VCO tail off
+       and fits two coupled modes; the slower one is the figure, the 50 ohm case a second
+       figure. The finding's 0.816 at band code 0 and VTUNE 0.6 V was not reproduced: the
+       drawn core reads 0.977 there.
+     - Project rows ``buffer_ringdown`` at every corner and ``buffer_ringdown_mismatch``
+       over 8 samples at ff_cold. See the pending list for the mismatch row.
+   * - 35
+     - The phase-noise bench ran the schematics at 41.17 GHz (tt) and 42.85 GHz (ff_cold),
+       and its loaded Q came from the DC operating point (13.6 at ff_cold).
+     - minor
+     - The bench runs the drawn core at the band code and VTUNE nearest 38.5 GHz, takes the
+       carrier at 0.25 ps and the Q the same way at every corner.
+     - Project row ``phase_noise_in_band``; the stretch row stays a Leeson estimate.
+   * - 36
+     - The enable Vce was judged at band code 2 only; band code 0 at ff_cold read 1.540 V
+       in the chain deck, and the start-up bench ran gear.
+     - serious
+     - The start-up bench runs every band code with trap, from enable through power-down.
+       It found 1.587 V at ff_cold in band code 0, from VBB lagging the tails, and the
+       replica's switch line got a stronger pull-down.
+     - Project row ``startup_vce`` at every corner; ``startup_time`` at the band code
+       nearest 38.5 GHz.
+   * - 37
+     - ``make sim`` stopped on a fresh clone for want of the GDS.
+     - minor
+     - ``sim`` and ``bench`` build the GDS first.
+     - The Makefile; the README gives the time of ``make sim``.
+   * - 38
+     - Records out of step: the crossings table from an old core, stale figures in
+       ``failures.rst``, the cells' comments and the detector test, converter ramp figures
+       that both read the VCC start, no netlist column for the project rows, an unused
+       ``benches/cosim_check.sp`` and no test of the worse TEST state.
+     - minor
+     - ``make crossings`` writes its table into ``doc/crossings_table.md``; the comments
+       were checked against runs; the ramp figures start at VDIV's ramp; the unused deck
+       is gone; ``sweep.worse_span`` is tested in both orders.
+     - ``test_worse_test_state_in_either_order``, ``test_deck_reaches_past_the_buffer``
+       and the crossings table of the recorded run.

@@ -44,7 +44,9 @@ First tuning stair inside start-up
 
 The first ``sweep`` measured its first stair from 6 to 8 ns, while the VCO and its
 self-heating were still settling, and read 11.9 degrees of phase drift between the VCO
-and the buffer. The first stair now ends at 11 ns, and the drift there is under 1 degree.
+and the buffer. The first stair then ended at 11 ns, and the drift there was under 1 degree.
+The sweep now starts from an operating point with the tails on and measures its first
+stair at 2.0 to 2.5 ns (see below).
 
 VCO swing lifting Vce past 1.6 V at ff_cold
 -------------------------------------------
@@ -361,7 +363,7 @@ them on the buffer schematic. The core's TP and TN nets are left out, since the 
 100 ohm source stands for the VCO tank that they wire. The outputs carry 39.5 fF each
 (277 fF over every buffer net). The buffer's own resonance fell by 2.1 GHz at tt and 2.3
 GHz at ff_cold. The ring-down at ff_cold went from 0.680 to 0.627 a cycle (loop gain 0.69),
-and 0.549 to 0.680 over its 8 samples. The lock at tt and ss_hot still reached the search's
+and 0.549 to 0.680 over its 8 samples, in that run. The lock at tt and ss_hot still reached the search's
 reach of 2 GHz on both sides.
 
 CI over its CPU budget
@@ -563,3 +565,104 @@ The CI run of 973b921, with the fingers merged and the shorter stairs, took 99.0
 CPU-minutes and 916 s, and its largest settling residue was 0.693 % (ff_cold).
 
 
+Vce overshoot at enable in band code 0
+--------------------------------------
+
+The start-up bench now runs every band code, enables at 1 ns and powers down at 9 ns, with
+trap at 1 ps as the sweep runs. Its first ``signoff sim`` at ff_cold read 1.587 V on the VCO
+pair in band code 0, 3.1 ns after enable, against 1.46 V once running. The same at VTUNE 0
+and 1.2 V. VBB rose 1 ns after the VCO tail had turned on, because the switch line that
+turns on the VBB replica and the VVAR divider carries 300 um of thick-oxide PMOS gate, and
+a 4 um NMOS pulled it down. The pull-down is now 16 um. The switch still turns off slowly
+through its 1 um PMOS, so in power-down the tails stop before VBB falls. ``signoff sim``
+of the start-up bench then gave 1.511 V at ff_cold and 1.361 V at ss_hot, and the start-up
+time at ss_hot fell from 4.41 ns (band code 1, VTUNE 0.3 V, gear) to 4.06 ns.
+
+Lock that could not fail
+------------------------
+
+The buffer follows any drive, so each lock run printed the search's reach, and the phase
+drift over a 0.7 ns window passed a buffer that free-ran 20 MHz away (4.7 degrees) or carried a
+spur at 20 % (3.9 degrees). Lock is now judged by the phase drift (under 10 degrees) and by
+the strongest output component away from the drive and its harmonics (at least 20 dB
+down, ``waves.lock_figures``). The lock bench confirms each edge it reports over 25 ns. A
+buffer made to free-run at 38.2 GHz (three times the cross-pair tail and no load) read 74
+degrees and -6 dBc at 40.5 GHz, and the bench put its upper edge at 1750 MHz.
+
+A window sees a free-running tone only once it slips 10 degrees, and a spur once it swings
+the phase that far or stands out of the spectrum, which resolves one over the window. Over
+the sweep's 0.5 ns windows the slowest free-running tone caught is 59.5 MHz away and the
+nearest -14 dBc spur 820 MHz away (or beyond 2 GHz by the spectrum). Over the whole-circuit
+run's 2 ns they are 14.3 MHz and 233 MHz, and over the lock bench's 25 ns 1.12 MHz and
+17.5 MHz. These come from known waveforms at every spur phase.
+
+Detector reference with one follower
+------------------------------------
+
+DET had two followers on one 50 uA sink and DETREF one, so DET - DETREF carried Vt ln 2
+with no signal (18.8 mV at tt, 25.3 mV at ss_hot). DETREF now has two followers with their
+own base resistors on an equal hold and sink, and the no-drive offset is 0.000 mV at the
+four corners. Over the 8 mismatch samples at tt it still spans -2.27 to +7.38 mV against
++/-3 mV (``signoff sim`` of the detector bench at tt with 8 samples). The kit draws every
+HBT instance's area with a 10 % sigma whatever its size, about 2.6 mV on each follower's
+Vbe, and DET - DETREF carries 2.6 mV times the root of the sum of one over each side's
+follower count, plus about 0.4 mV from the sinks.
+
+- Twice the followers on both sides gave about 2.2 mV sigma and 4.7 mV worst over the
+  first 8 seeds (operating-point runs with signoff's models and seeds).
+- Sixteen followers on the reference side, on one base node and an eight-fold sink, gave
+  1.9 mV sigma over seeds 101 to 500, and the 8 samples at tt spanned -2.65 to +3.27 mV,
+  four of them just outside. It cost 0.35 mA and three times the bias line's settling, and
+  the reference was no longer built like DET, so it was not kept.
+- The signal side cannot grow. Each further follower adds about 5 fF at its base, which
+  cuts the coupling from 0.76 of the swing and roughly halves the fall. A row of +/-3 mV
+  over 8 samples needs a sigma near 1.2 mV, about six followers a side, or a trim. The row
+  stays on the pending list with the matched reference's 7.38 mV.
+
+Buffer ring-down from the VCO tank
+----------------------------------
+
+With 50 ohm on the buffer inputs the ring-down read 0.667 at ff_cold. The bench now drives
+the buffer from the VCO tank with the VCO tail off, on the drawn core, and fits two coupled
+modes. The VCO tank alone decays at 0.78 a cycle, and the buffer's cross pair lifts the
+slower mode to 0.98 at ff_cold in band code 0 at VTUNE 1.2 V. One of the 8 mismatch samples
+at ff_cold grew (1.0064). The two modes could not be told apart by their share on the
+output or by their frequency at every corner and band code, so the slower one is the
+figure.
+
+The cross pair's current is the strongest lever at ff_cold (about 0.06 on the log of the
+ratio per mA), and hardly matters at ss_hot, where the VCO tank sets the decay. Three
+attempts in the bias block, each run with ``signoff sim`` of the ring-down (8 samples at
+ff_cold) and the sweep:
+
+- Cross leg diode 20 to 22 um (cross tail about 10 % lower): 0.9525 nominal, 0.9732 worst,
+  but 1.344 dBm at ss_hot.
+- Also the buffer leg diode 20 to 19 um (buffer tail 12.1 mA at tt) and VBUF 0.15 V above
+  VBB: 0.9473 and 0.9683, and 1.623 dBm at ss_hot.
+- Cross leg diode 23 um (4.0 mA at ff_cold, 15 % lower): 0.9352 nominal and 0.9544 worst,
+  1.521 dBm at ss_hot, tail margin 41.0 mV at ss_hot and Vce 1.477 V at ff_cold. This is
+  the circuit now.
+
+A cross current that falls with temperature would not have been enough: ss_cold rings at
+0.85 at the same -40 C, and rppd is 10 % lower at the fast corner, so a Vbe/R current moves
+the wrong way there.
+
+The same runs showed the bias block's reference mirror short of headroom at the slow
+corners: at ss_hot the x8 device's drain sits at 0.30 V, and the turnaround carries
+0.335 mA instead of 0.4 mA, so every leg is about 16 % low there. It was not changed here.
+
+Phase noise taken out of band
+-----------------------------
+
+The phase-noise bench ran the VCO and buffer schematics, without the drawn core's
+capacitance, at 41.17 GHz at tt and 42.85 GHz at ff_cold, and its loaded Q came out 13.6 at
+ff_cold against 4.2 to 5.7 at the other corners. It now runs the extracted core with its
+straps, finds the band code and VTUNE nearest 38.5 GHz from held runs at 1 ps, and takes
+the carrier at 0.25 ps. ``signoff sim`` runs put it at 38.75 GHz (tt), 38.67 GHz (ss_hot)
+and 38.62 GHz (ff_cold), with a loaded Q of 8.0, 5.5 and 7.0.
+
+The loaded Q is taken the same way at every corner: from ``.ac`` at the bench's operating
+point, with EN high, at the band code and VTUNE it evaluates, the pair's two coupling
+capacitors cut to 1 aF, as the centre frequency over the -3 dB width of the tank's
+differential impedance. The pair then adds its noise and loading but no negative
+resistance.

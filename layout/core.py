@@ -106,14 +106,14 @@ def rect(layer, x1, y1, x2, y2, mirror=True):
 
 def via_array(name, size, space, x1, y1, x2, y2, mirror=True):
     pitch = size + space
-    nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-    ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
     # the first via on the grid, so that snapping keeps every space at the pitch
-    x0 = snap((x1 + x2 - (nx - 1) * pitch - size) / 2)
-    y0 = snap((y1 + y2 - (ny - 1) * pitch - size) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            x, y = round(x0 + i * pitch, 3), round(y0 + j * pitch, 3)
+    first_x = snap((x1 + x2 - (columns - 1) * pitch - size) / 2)
+    first_y = snap((y1 + y2 - (rows - 1) * pitch - size) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x, y = round(first_x + i * pitch, 3), round(first_y + j * pitch, 3)
             rect(name, x, y, x + size, y + size, mirror)
 
 
@@ -174,8 +174,8 @@ def bbox(cell, layer=None):
 
 
 def mos(size, kind="nmos"):
-    w, l, fingers = size
-    return pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(fingers))
+    width, length, fingers = size
+    return pcell(kind, w=f"{width:g}u", l=f"{length:g}u", ng=str(fingers))
 
 
 def cap(side):
@@ -183,13 +183,13 @@ def cap(side):
 
 
 def rppd(size):
-    w, l = size
-    return pcell("rppd", w=f"{w:g}u", l=f"{l:g}u")
+    width, length = size
+    return pcell("rppd", w=f"{width:g}u", l=f"{length:g}u")
 
 
-def ptaps(xs, y):
+def ptaps(positions, y):
     tap = pcell("ptap1", w="1u", l="1u")
-    for x in xs:
+    for x in positions:
         place(tap, x, y, False)
 
 
@@ -225,15 +225,15 @@ def tail(y0, size, centre, reach):
     strips = shapes(device, "m1")
     poly = bbox(device, "poly")
     x0 = snap(centre - active.width() / 2)
-    ya = y0 + 1.9
-    h = active.height()
-    place(device, x0, ya, mirror)
-    bus = (ya + 0.45 * h, ya + h - 0.05)
+    active_y = y0 + 1.9
+    height = active.height()
+    place(device, x0, active_y, mirror)
+    bus = (active_y + 0.45 * height, active_y + height - 0.05)
     drains = []
     for k, strip in enumerate(strips):
         left, right = x0 + strip.left, x0 + strip.right
         if k % 2 == 0:
-            rect("m1", left, y0 + 1.0, right, ya, mirror)
+            rect("m1", left, y0 + 1.0, right, active_y, mirror)
         else:
             middle = (left + right) / 2
             rect("m1", middle - 0.13, bus[0], middle + 0.13, bus[1], mirror)
@@ -243,8 +243,8 @@ def tail(y0, size, centre, reach):
     rect("m2", bus_box.left, bus_box.bottom, bus_box.right, bus_box.top, mirror)
     rect("m3", bus_box.left, bus_box.bottom, bus_box.right, bus_box.top, mirror)
     via_array("v2", 0.19, 0.29, bus_box.left + 0.05, bus_box.bottom + 0.05, bus_box.right - 0.05, bus_box.top - 0.05, mirror)
-    gate_bar(x0 + poly.left, x0 + poly.right, ya + h, mirror)
-    return bus_box, ya + h
+    gate_bar(x0 + poly.left, x0 + poly.right, active_y + height, mirror)
+    return bus_box, active_y + height
 
 
 # PAIR
@@ -283,8 +283,6 @@ def npn(nx, x, y, tail_bus, riser_side):
     return emitter, collector, riser, outline
 
 
-
-
 def base_resistor(size, riser, y):
     """Vertical rppd from the top of a base riser at y to a VBB stack on Metal3."""
     device = rppd(size)
@@ -304,8 +302,6 @@ def cap_at(side, x, y, mirror=True):
     return db.DBox(x, y, x + side, y + side)
 
 
-
-
 def plate_box(mim):
     """The MIM's outline with its PCell's TopMetal1, which reaches past the MIM at some sizes."""
     metal = bbox(cap(mim.width()), "tm1").moved(mim.left, mim.bottom)
@@ -316,7 +312,6 @@ def top_plate(mim, x1, y1, x2, y2, mirror=True):
     """TopMetal1 from the plate's centre to the box."""
     cx, cy = mim.center().x, mim.center().y
     rect("tm1", min(cx - 1.0, x1), min(cy - 1.0, y1), max(cx + 1.0, x2), max(cy + 1.0, y2), mirror)
-
 
 
 def pad_stack(pad, high):
@@ -339,9 +334,9 @@ def switch_row(y0, size, gate, reach_left, reach_right):
     strips = shapes(device, "m1")
     poly = bbox(device, "poly")
     x0 = snap(-active.width() / 2)
-    h = active.height()
+    height = active.height()
     top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x0, y0))))
-    buses = [(y0 + 0.05, y0 + 0.45 * h), (y0 + 0.55 * h, y0 + h - 0.05)]
+    buses = [(y0 + 0.05, y0 + 0.45 * height), (y0 + 0.55 * height, y0 + height - 0.05)]
     for k, strip in enumerate(strips):
         low, high = buses[k % 2]
         centre = x0 + (strip.left + strip.right) / 2
@@ -349,9 +344,9 @@ def switch_row(y0, size, gate, reach_left, reach_right):
         via_array("v1", 0.19, 0.29, centre - 0.095, low + 0.05, centre + 0.095, high - 0.05, False)
     rect("m2", -reach_left, buses[0][0], x0 + strips[-1].right + 0.1, buses[0][1], False)
     rect("m2", x0 + strips[0].left - 0.1, buses[1][0], reach_right, buses[1][1], False)
-    gate_bar(x0 + poly.left, x0 + poly.right, y0 + h)
-    label("m1", gate, 0, y0 + h + 0.5)
-    return buses, y0 + h + 0.80
+    gate_bar(x0 + poly.left, x0 + poly.right, y0 + height)
+    label("m1", gate, 0, y0 + height + 0.5)
+    return buses, y0 + height + 0.80
 
 
 # CELLS AND WIDTHS
@@ -384,10 +379,10 @@ def base_left(cell):
 
 GAP = 1.0
 DEPTH = 2.6  # VSS bars reach this far below their taps
-TM_SPACE = 2.2  # top metal spacing used throughout
+TOP_METAL_SPACE = 2.2  # top metal spacing used throughout
 RISER = (2.575, 1.975)  # riser span left of the base bar's start, from npn()
 STRIP = 4.0  # height of the buffer's collector strip
-BAR = 2.9  # width of the buffer's TopMetal2 coupling bars
+CROSS_BAR = 2.9  # width of the buffer's TopMetal2 coupling bars
 COUPLING_BAR = 5.0  # width of the VCO's coupling bars
 COUPLING_GAP = 4.1  # between them, over the coupling cap
 ROW_GAP = 2.0  # between the tank cluster's rows
@@ -401,7 +396,7 @@ buf_x = max(cross_x + cross_npn.dbbox().right + GAP - buf_npn.dbbox().left,
 # the coupling caps sit between the axis and the VCO pair's collectors
 coupling_x = 1.0
 vco_x = snap(max(GAP - vco_npn.dbbox().left,
-                 coupling_x + SIZES["vco_coupling"] + TM_SPACE - base_left(vco_npn) + 0.05))
+                 coupling_x + SIZES["vco_coupling"] + TOP_METAL_SPACE - base_left(vco_npn) + 0.05))
 buf_emitter = bbox(buf_npn, "m2").moved(buf_x, 0)
 cross_emitter = bbox(cross_npn, "m2").moved(cross_x, 0)
 vco_emitter = bbox(vco_npn, "m2").moved(vco_x, 0)
@@ -436,7 +431,7 @@ if gate_stack_x + 1.3 > varactor_cap_x + SIZES["varactor_cap"]:
 # lower cluster row: the trim cap beside the collector strap
 vco_collector_right = vco_x + max(box.right for box in shapes(vco_npn, "m1") if box.width() > 2.0)
 vco_trim_x = vco_collector_right + 1.2
-HW = max(vco_trim_x + SIZES["vco_trim"] + 3.4, varactor_cap_x + SIZES["varactor_cap"] + 3.4,
+HALF_WIDTH = max(vco_trim_x + SIZES["vco_trim"] + 3.4, varactor_cap_x + SIZES["varactor_cap"] + 3.4,
          buf_trim_x + SIZES["buf_trim"] + 3.4, buf_emitter.center().x + half(buf_half) + 1.5)
 
 STRAPS = []
@@ -466,7 +461,7 @@ def strap(name, side, net, terminals, segments, through=None):
 # with the cross-coupled pair's tail between them. The halves' drain buses join
 # over it on Metal4 and Metal5 and their gate straps on Metal1, which clears
 # the cross tail's gate strap only because its fingers are 1.5 um shorter.
-vss_bar(0.0, HW)
+vss_bar(0.0, HALF_WIDTH)
 label("m3", "VSS", 0, 0.7 - DEPTH / 2)
 buf_bus, buf_gate_y = tail(0.0, buf_half_size, buf_emitter.center().x, (buf_emitter.left, buf_emitter.right))
 cross_bus, cross_gate_y = tail(0.0, SIZES["cross_tail"], 0.0, (-cross_emitter.right, cross_emitter.right))
@@ -476,11 +471,11 @@ rect("m5", -buf_bus.right, buf_bus.bottom, buf_bus.right, buf_bus.top, False)
 rect("m1", -buf_emitter.center().x, buf_gate_y + 0.25, buf_emitter.center().x, buf_gate_y + 0.8, False)
 label("m1", "GBUF", 0, buf_gate_y + 0.5)
 label("m1", "GCROSS", 0, cross_gate_y + 0.5)
-bar = ("m1", "m2", "m3")
+ground_layers = ("m1", "m2", "m3")
 GROUND.append({"name": "buffer_tail_half", "tail": "xbuffer.xmt", "current_a": TAIL_CURRENT["xbuffer.xmt"] / 2, "kelvin": [0.0, 0.7 - DEPTH / 2],
-               "segments": [segment(layer, buf_emitter.center().x + half(buf_half), 1.4 + DEPTH) for layer in bar]})
+               "segments": [segment(layer, buf_emitter.center().x + half(buf_half), 1.4 + DEPTH) for layer in ground_layers]})
 GROUND.append({"name": "cross_tail", "tail": "xbuffer.xmx", "current_a": TAIL_CURRENT["xbuffer.xmx"] / 2, "kelvin": [0.0, 0.7 - DEPTH / 2],
-               "segments": [segment(layer, half(cross_tail), 1.4 + DEPTH) for layer in bar]})
+               "segments": [segment(layer, half(cross_tail), 1.4 + DEPTH) for layer in ground_layers]})
 y = max(buf_gate_y, cross_gate_y) + 0.8
 
 # BUFFER PAIRS
@@ -489,7 +484,7 @@ y = max(buf_gate_y, cross_gate_y) + 0.8
 origin = y + 0.8 - min(buf_npn.dbbox().bottom, cross_npn.dbbox().bottom)
 _, cross_collector, cross_riser, _ = npn(SIZES["cross_pair"], cross_x, origin, cross_bus, -1)
 buf_base_top = origin + max(box.top for box in shapes(buf_npn, "m1") if box.width() > 2.0 and box.bottom < 0)
-_, buf_collector, buf_riser, buf_outline = npn(SIZES["buf_pair"], buf_x, origin, buf_bus, -1)
+_, buf_collector, buf_riser, _ = npn(SIZES["buf_pair"], buf_x, origin, buf_bus, -1)
 strip_y = cross_collector.top + 0.6
 strip = db.DBox(cross_collector.left, strip_y, buf_collector.right, strip_y + STRIP)
 rect("m3", cross_collector.left, cross_collector.bottom, buf_collector.right, strip_y + 2.0)
@@ -511,8 +506,8 @@ strap("cross_collector", "n", "OUTN", [("Xbuffer_xq4", 0)],
 # BUFFER BASES AND CAPS
 junction_y = strip.top + 0.4
 resistor_y = junction_y + 1.2
-# the cross caps' top metal stubs reach 3.1 um from their centres, so small caps sit higher
-cap_y = strip.top + max(2.2, 3.4 + BAR - SIZES["cross_cap"] / 2)
+# the cross caps' lower TopMetal2 bar crosses the strips 2.3 um above them, so small caps sit higher
+cap_y = strip.top + max(2.2, 3.4 + CROSS_BAR - SIZES["cross_cap"] / 2)
 cross_cap = cap_at(SIZES["cross_cap"], cross_cap_x, cap_y)
 input_cap = cap_at(SIZES["buf_input_cap"], input_cap_x, cap_y)
 buf_trim = cap_at(SIZES["buf_trim"], buf_trim_x, cap_y)
@@ -535,38 +530,38 @@ rect("m3", vbb_pads[1].left - 0.02, vbuf_y, vbb_pads[1].right + 0.02, vbb_pads[1
 label("m3", "VBUF", 0, vbuf_y + 0.2)
 # trim cap: plate to the strip below, bottom plate out to the VSS trunk
 top_plate(buf_trim, min(buf_trim.center().x, strip.right) - 1.0, strip.bottom, buf_trim.center().x + 1.0, strip.top)
-rect("m5", buf_trim.right, buf_trim.center().y - 1.0, HW, buf_trim.center().y + 1.0)
+rect("m5", buf_trim.right, buf_trim.center().y - 1.0, HALF_WIDTH, buf_trim.center().y + 1.0)
 
 # cross caps: each takes the far side's strip on TopMetal2, over the other's bar
 centre = cross_cap.center()
-drop = (centre.x + 1.0 + TM_SPACE, centre.x + 1.0 + TM_SPACE + BAR)
-bar_y = 1.1 + BAR / 2
+drop = (centre.x + 1.0 + TOP_METAL_SPACE, centre.x + 1.0 + TOP_METAL_SPACE + CROSS_BAR)
+bar_y = 1.1 + CROSS_BAR / 2
 for sign in (1, -1):
     rect("tm1", sign * centre.x - 0.95, centre.y + sign * bar_y - 0.95, sign * centre.x + 0.95, centre.y + sign * bar_y + 0.95, False)
     via_array("tv2", 0.9, 1.06, sign * centre.x - 0.45, centre.y + sign * bar_y - 0.45,
               sign * centre.x + 0.45, centre.y + sign * bar_y + 0.45, False)
-rect("tm2", -drop[1], centre.y + 1.1, centre.x + 1.0, centre.y + 1.1 + BAR, False)
-rect("tm2", -drop[1], strip.top - 0.5, -drop[0], centre.y + 1.1 + BAR, False)
-rect("tm2", -centre.x - 1.0, centre.y - 1.1 - BAR, drop[1], centre.y - 1.1, False)
+rect("tm2", -drop[1], centre.y + 1.1, centre.x + 1.0, centre.y + 1.1 + CROSS_BAR, False)
+rect("tm2", -drop[1], strip.top - 0.5, -drop[0], centre.y + 1.1 + CROSS_BAR, False)
+rect("tm2", -centre.x - 1.0, centre.y - 1.1 - CROSS_BAR, drop[1], centre.y - 1.1, False)
 rect("tm2", drop[0], strip.top - 0.5, drop[1], centre.y - 1.1, False)
 crossing = centre.x + (drop[0] + drop[1]) / 2
 for side, net, device, plate in (("p", "xbuffer_cross_p", "Xbuffer_xq4", "OUTP xbuffer.xcx1"),
                                ("n", "xbuffer_cross_n", "Xbuffer_xq3", "OUTN xbuffer.xcx2")):
     strap("cross_coupling", side, net, [(device, 1)],
-          [segment("tm2", crossing, BAR, 2.2 + BAR, "aiding"),
-           segment("tm2", centre.y + bar_y - strip.center().y, BAR, drop[0] + drop[1])], plate)
+          [segment("tm2", crossing, CROSS_BAR, 2.2 + CROSS_BAR, "aiding"),
+           segment("tm2", centre.y + bar_y - strip.center().y, CROSS_BAR, drop[0] + drop[1])], plate)
 buf_top = cap_y + max(SIZES["cross_cap"], SIZES["buf_input_cap"], SIZES["buf_trim"]) + 0.6
-no_fill(-HW, strip.bottom - 8.0, HW, buf_top)
+no_fill(-HALF_WIDTH, strip.bottom - 8.0, HALF_WIDTH, buf_top)
 no_fill_under([cross_cap, input_cap, buf_trim])
 
 # VCO TAIL AND PAIR
 # the VCO's VSS bar and tail run under the buffer trim cap, which is taller than the input caps
 vco_bar_y = max(cross_cap.top, input_cap.top) + 0.6 + DEPTH
-vss_bar(vco_bar_y, HW)
+vss_bar(vco_bar_y, HALF_WIDTH)
 label("m3", "VSS", 0, vco_bar_y + 0.7 - DEPTH / 2)
 vco_bus, vco_gate_y = tail(vco_bar_y, vco_tail_size, 0.0, (-vco_emitter.right, vco_emitter.right))
 GROUND.append({"name": "vco_tail", "tail": "xvco.xmt", "current_a": TAIL_CURRENT["xvco.xmt"] / 2, "kelvin": [0.0, vco_bar_y + 0.7 - DEPTH / 2],
-               "segments": [segment(layer, half(vco_tail), 1.4 + DEPTH) for layer in bar]})
+               "segments": [segment(layer, half(vco_tail), 1.4 + DEPTH) for layer in ground_layers]})
 label("m1", "GVCO", 0, vco_gate_y + 0.5)
 y = vco_gate_y + 0.8
 origin = y + 0.8 - vco_npn.dbbox().bottom
@@ -577,8 +572,8 @@ for x in range(int(vco_collector.left * 10), int((vco_collector.right - 2.0) * 1
     stack(x / 10, strip_y, x / 10 + 2.0, strip_y + 2.0, "m3", "tm1")
 
 # coupling caps over the base risers, bottom plate down to the riser
-row_a = strip_y + 2.0 + 2.2
-coupling = cap_at(SIZES["vco_coupling"], coupling_x, row_a)
+coupling_y = strip_y + 2.0 + 2.2
+coupling = cap_at(SIZES["vco_coupling"], coupling_x, coupling_y)
 junction_y = strip_y + 2.0 + 0.4
 junction_x = coupling.right - 1.4
 stack(junction_x, junction_y, junction_x + 0.8, junction_y + 0.8, "m2", "m5")
@@ -597,13 +592,13 @@ label("m4", "VBB", 0, pad.bottom)
 # Trim cap beside the collector strap, band and varactor caps above, all
 # under one TopMetal1 plate a side that starts on the collector strip.
 vco_trim = cap_at(SIZES["vco_trim"], vco_trim_x, max(strip_y - TRIM_DROP, buf_trim.top + 2.2))
-rect("m5", vco_trim.right, vco_trim.center().y - 1.0, HW, vco_trim.center().y + 1.0)
-row_b = max(coupling.top + ROW_GAP, vco_trim.top + ROW_GAP, row_a + coupling_plate.top + 1.7 - min(0.0, bbox(cap(SIZES["band0_cap"]), "tm1").bottom))
-band0 = cap_at(SIZES["band0_cap"], band0_left, row_b)
+rect("m5", vco_trim.right, vco_trim.center().y - 1.0, HALF_WIDTH, vco_trim.center().y + 1.0)
+band0_y = max(coupling.top + ROW_GAP, vco_trim.top + ROW_GAP, coupling_y + coupling_plate.top + 1.7 - min(0.0, bbox(cap(SIZES["band0_cap"]), "tm1").bottom))
+band0 = cap_at(SIZES["band0_cap"], band0_left, band0_y)
 # band1 and the varactor cap clear the coupling cap, so they sit lower, but above the collector strip
-row_c = max(vco_trim.top + 1.6, strip_y + 3.0)
-band1 = cap_at(SIZES["band1_cap"], band1_left, row_c)
-varactor_cap = cap_at(SIZES["varactor_cap"], varactor_cap_x, row_c)
+band1_y = max(vco_trim.top + 1.6, strip_y + 3.0)
+band1 = cap_at(SIZES["band1_cap"], band1_left, band1_y)
+varactor_cap = cap_at(SIZES["varactor_cap"], varactor_cap_x, band1_y)
 trim_plate, band0_plate, band1_plate, varactor_plate = (plate_box(mim) for mim in (vco_trim, band0, band1, varactor_cap))
 cluster_top = max(band0_plate.top, band1_plate.top, varactor_plate.top)
 plate_left = coupling_x + coupling_plate.right + 1.7
@@ -622,14 +617,14 @@ across = sum(abs(mim.center().x - vco_collector.center().x) * area for mim, area
 plate_width = vco_trim.right - plate_left
 pieces = [segment("tm1", along, plate_width, 2 * (plate_left + plate_width / 2))]
 if across > 0.5:
-    pieces.append(segment("tm1", across, cluster_top - row_c))
+    pieces.append(segment("tm1", across, cluster_top - band1_y))
 strap("vco_collector", "p", "TP", [("Xvco_xq1", 0)], pieces)
 strap("vco_collector", "n", "TN", [("Xvco_xq2", 0)], pieces)
 
 # coupling caps: each takes the far side's plate on TopMetal2
 centre = coupling.center()
 land = (plate_left + 0.05, plate_left + 1.95)
-# the stubs stay 1.64 um clear of band0 above the cap
+# the stubs keep 1.7 um from band0's plate above the cap, over TM1.b's 1.64 um
 inner = min(COUPLING_GAP / 2, band0_plate.bottom - 1.7 - 1.9 - centre.y)
 if inner < 1.0:
     raise SystemExit("the VCO coupling bars do not fit between the coupling cap and band0")
@@ -663,25 +658,25 @@ feed_path = [segment("tm1", strip_y + 1.0 - landing, plate_width, 2 * (plate_lef
              segment("tm2", step_y - centre.y, narrow[1] - narrow[0], narrow[0] + narrow[1]), base_riser]
 strap("buffer_input", "p", "xbuffer_base_p", [("Xbuffer_xq1", 1)], feed_path, "TP xbuffer.xci1")
 strap("buffer_input", "n", "xbuffer_base_n", [("Xbuffer_xq2", 1)], feed_path, "TN xbuffer.xci2")
-no_fill(-HW, input_cap.bottom, HW, cluster_top + 0.6)
+no_fill(-HALF_WIDTH, input_cap.bottom, HALF_WIDTH, cluster_top + 0.6)
 no_fill_under([coupling, vco_trim, band0, band1, varactor_cap])
 
 # BAND SWITCHES
-a = cluster_top + 1.2
-rect("m1", -HW, a, HW, a + 1.4, False)
-ptaps([-2.5, 1.5], a + 0.2)
-y = a + 1.9
+switch_bar_y = cluster_top + 1.2
+rect("m1", -HALF_WIDTH, switch_bar_y, HALF_WIDTH, switch_bar_y + 1.4, False)
+ptaps([-2.5, 1.5], switch_bar_y + 0.2)
+y = switch_bar_y + 1.9
 band_buses = []
 for cell_size, gate, reach in ((SIZES["band1_switch"], "BAND1", band_res_x[1]), (SIZES["band0_switch"], "BAND0", band_res_x[0])):
     buses, y = switch_row(y, cell_size, gate, reach + 0.3, reach + 0.3)
     band_buses.append(buses)
     y += 0.9
 band_buses.reverse()
-res_top = a
+resistor_top = switch_bar_y
 for k, (x, mim) in enumerate(zip(band_res_x, (band0, band1))):
     device = rppd(SIZES["band0_res" if k == 0 else "band1_res"])
     pads = shapes(device, "m1")
-    offset_x, offset_y = x - (pads[0].left + pads[0].right) / 2, a + 0.7 - (pads[0].bottom + pads[0].top) / 2
+    offset_x, offset_y = x - (pads[0].left + pads[0].right) / 2, switch_bar_y + 0.7 - (pads[0].bottom + pads[0].top) / 2
     place(device, offset_x, offset_y)
     high = pads[-1].moved(offset_x, offset_y)
     pad_stack(high, "m4")
@@ -691,28 +686,28 @@ for k, (x, mim) in enumerate(zip(band_res_x, (band0, band1))):
     rect("m4", x - 0.3, mim.top - 0.3, x + 0.3, high.top, False)
     rect("m4", -x - 0.3, mim.top - 0.3, -x + 0.3, high.top, False)
     stack(x - 0.3, mim.top - 0.3, x + 0.3, mim.top + 0.5, "m4", "m5")
-    res_top = max(res_top, high.top)
+    resistor_top = max(resistor_top, high.top)
 
 # VARACTORS
-yv = max(y, res_top) + 0.8
-rect("m1", -(varactor_right + 2.6), yv, varactor_right + 2.6, yv + 1.0, False)
-label("m1", "VTUNE", 0, yv + 0.5)
+vtune_y = max(y, resistor_top) + 0.8
+rect("m1", -(varactor_right + 2.6), vtune_y, varactor_right + 2.6, vtune_y + 1.0, False)
+label("m1", "VTUNE", 0, vtune_y + 0.5)
 ntap = pcell("ntap1", w="1u", l="1u")
-place(ntap, -0.5, yv, False)
-place(ntap, varactor_right + 1.5, yv)
-place(ntap, varactor_x + varactor_half + TAP_GAP / 2 - 0.5, yv)
-ya = yv + 1.3
+place(ntap, -0.5, vtune_y, False)
+place(ntap, varactor_right + 1.5, vtune_y)
+place(ntap, varactor_x + varactor_half + TAP_GAP / 2 - 0.5, vtune_y)
+active_y = vtune_y + 1.3
 halves = (varactor_x, varactor_x + varactor_half + TAP_GAP)
 strips = shapes(varactor, "m1")
 for x in halves:
-    place(varactor, x, ya)
+    place(varactor, x, active_y)
     for piece in strips:
-        rect("m1", x + piece.left, yv + 0.5, x + piece.right, ya)
+        rect("m1", x + piece.left, vtune_y + 0.5, x + piece.right, active_y)
 height = bbox(varactor, "activ").height()
-rect("nwell", -(varactor_right + 2.8), yv - 0.3, varactor_right + 2.8, ya + height + 0.31, False)
+rect("nwell", -(varactor_right + 2.8), vtune_y - 0.3, varactor_right + 2.8, active_y + height + 0.31, False)
 poly = bbox(varactor, "poly")
-gate_bar(halves[0] + poly.left, halves[1] + poly.right, ya + height, True)
-gate_y = ya + height + 0.25
+gate_bar(halves[0] + poly.left, halves[1] + poly.right, active_y + height, True)
+gate_y = active_y + height + 0.25
 rect("m1", halves[1] + poly.right, gate_y, gate_stack_x + 0.8, gate_y + 0.55)
 stack(gate_stack_x, gate_y, gate_stack_x + 0.8, gate_y + 0.8, "m1", "m4")
 rect("m4", gate_stack_x, varactor_cap.top - 0.3, gate_stack_x + 0.8, gate_y + 0.8)
@@ -721,20 +716,19 @@ stack(gate_stack_x, varactor_cap.top - 0.3, gate_stack_x + 0.8, varactor_cap.top
 # varactor gate feeds, turned along the row
 device = rppd(SIZES["varactor_res"])
 pads = shapes(device, "m1")
-rv_y = gate_y + 0.55 + 1.2
-rv_x = gate_stack_x - 0.6 - pads[0].top
-place(device, rv_x, rv_y, True, 1)
-near = db.DBox(rv_x - pads[0].top, rv_y + pads[0].left, rv_x - pads[0].bottom, rv_y + pads[0].right)
-far = db.DBox(rv_x - pads[-1].top, rv_y + pads[-1].left, rv_x - pads[-1].bottom, rv_y + pads[-1].right)
+feed_y = gate_y + 0.55 + 1.2
+feed_x = gate_stack_x - 0.6 - pads[0].top
+place(device, feed_x, feed_y, True, 1)
+near = db.DBox(feed_x - pads[0].top, feed_y + pads[0].left, feed_x - pads[0].bottom, feed_y + pads[0].right)
+far = db.DBox(feed_x - pads[-1].top, feed_y + pads[-1].left, feed_x - pads[-1].bottom, feed_y + pads[-1].right)
 rect("m1", near.left, gate_y, gate_stack_x + 0.8, near.top)
 rect("m1", -far.right, far.bottom, far.right, far.top, False)
 label("m1", "VVAR", 0, (far.bottom + far.top) / 2)
-top_y = far.top + 0.6
 
 # SUPPLY TRUNKS
 # in pieces between the bars, whose own vias must not overlap the trunk's
-stack(HW - 2.0, 1.4, HW, vco_bar_y - DEPTH, "m1", "m5")
-stack(HW - 2.0, vco_bar_y + 1.4, HW, a + 1.4, "m1", "m5")
+stack(HALF_WIDTH - 2.0, 1.4, HALF_WIDTH, vco_bar_y - DEPTH, "m1", "m5")
+stack(HALF_WIDTH - 2.0, vco_bar_y + 1.4, HALF_WIDTH, switch_bar_y + 1.4, "m1", "m5")
 
 # OUTPUT
 output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/core.gds"

@@ -51,7 +51,7 @@ def figures(table):
     fout = waves.frequency(time, out, *WINDOW)
     fdiv = waves.frequency(time, table["v(divout)"], *WINDOW, level=threshold)
     found = {"fout_ghz": fout / 1e9, "fdiv_mhz": fdiv / 1e6, "divide_ratio": fout / fdiv}
-    found["locked"] = int(waves.phase_drift(time, vco, out, *LOCK) < sweep.LOCK_DEGREES)
+    found["locked"] = int(waves.lock_figures(time, vco, out, *LOCK)["locked"])
     found["power_mw"] = power_mw(table, *POWER)
     reference = waves.crossings(time, table["v(ref)"], threshold)
     if len(reference) < 2:
@@ -86,8 +86,8 @@ def main():
     log = spice.run(deck, folder, "chain", minutes=60)
     worst = sweep.worst_vce(log, vce)
 
-    # The output frequency is held to a fixed range, so it is scaled by the step ratio of the
-    # same band code and VTUNE held alone; the count and the divide ratio stay on this run's own.
+    # The output frequency is judged against a fixed range, so it is scaled by the step ratio of
+    # the same band code and VTUNE. The count and the divide ratio keep this run's own frequency.
     table = waves.read_table(folder / "chain.txt")
     found = spice.supplies(table, header) | figures(table)
     ratio, _, fine = sweep.step_ratio(header, core, folder, {"band": BAND, "test": 1, "level": TUNE}, STEP)

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 STEPS_FILE = "detector_steps.txt"
+QUIET_FILE = "detector_quiet.txt"
 DECK = Path(__file__).resolve().parents[1] / "benches" / "detector.sp"
 FIRST_DBM = -12.0
 STEP_DB = 1.0
@@ -18,35 +19,47 @@ class DetectorTableError(ValueError):
     pass
 
 
-def read_steps(path):
-    """Return power (dBm) and detector output (V) from the bench table, unsorted."""
+def read_rows(path, columns):
+    """Numeric rows of a bench table, each with exactly `columns` fields; comments skipped."""
     try:
         with open(path) as handle:
             lines = handle.readlines()
     except OSError as error:
         raise DetectorTableError(f"cannot read {path}: {error.strerror}") from error
 
-    power = []
-    value = []
+    rows = []
     for number, line in enumerate(lines, start=1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
         fields = text.split()
-        if len(fields) != 2:
-            raise DetectorTableError(f"{path}:{number}: expected two columns, got {text!r}")
+        if len(fields) != columns:
+            raise DetectorTableError(f"{path}:{number}: expected {columns} columns, got {text!r}")
         try:
             row = [float(field) for field in fields]
         except ValueError:
             raise DetectorTableError(f"{path}:{number}: not a number in {text!r}") from None
         if not np.all(np.isfinite(row)):
             raise DetectorTableError(f"{path}:{number}: non-finite value in {text!r}")
-        power.append(row[0])
-        value.append(row[1])
+        rows.append(row)
 
-    if not power:
+    if not rows:
         raise DetectorTableError(f"{path}: no data rows")
-    return np.array(power), np.array(value)
+    return np.array(rows)
+
+
+def read_steps(path):
+    """Return power (dBm) and detector output (V) from the bench table, unsorted."""
+    rows = read_rows(path, 2)
+    return rows[:, 0], rows[:, 1]
+
+
+def read_quiet(path):
+    """DET - DETREF in V with the source off, from the bench's one-row table."""
+    rows = read_rows(path, 1)
+    if len(rows) != 1:
+        raise DetectorTableError(f"{path}: expected one row, got {len(rows)}")
+    return float(rows[0, 0])
 
 
 def sorted_steps(power, value, step_db=STEP_DB):
@@ -122,6 +135,14 @@ def drop_mv(power, value, high_dbm=DROP_HIGH_DBM, low_dbm=DROP_LOW_DBM, step_db=
     return 1e3 * (value_at(power, value, high_dbm) - value_at(power, value, low_dbm))
 
 
+def offset_mv(undriven, power, value, level_dbm=FIRST_DBM, step_db=STEP_DB):
+    """DET - DETREF in mV with no drive and at level_dbm, signed."""
+    if not np.isfinite(undriven):
+        raise DetectorTableError(f"non-finite undriven output {undriven}")
+    power, value = sorted_steps(power, value, step_db)
+    return 1e3 * float(undriven), 1e3 * value_at(power, value, level_dbm)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -132,11 +153,15 @@ def main():
         check_span(sorted_power, *deck_span())
         falling = falling_steps(power, value)
         drop = drop_mv(power, value)
+        undriven = read_quiet(os.path.join(folder, QUIET_FILE))
+        offset, offset_first = offset_mv(undriven, power, value)
     except DetectorTableError as error:
         sys.exit(f"detector: {error}")
     print(f"top_dbm = {sorted_power[-1]:g}")
     print(f"falling_steps = {falling}")
     print(f"drop_0_to_m6_mv = {drop:.3f}")
+    print(f"offset_mv = {offset:.3f}")
+    print(f"offset_m12_mv = {offset_first:.3f}")
 
 
 if __name__ == "__main__":

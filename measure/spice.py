@@ -107,7 +107,7 @@ def compose(bench, header, cells, params=None, saves=(), control=(), replace=Non
         deck.append(".param " + " ".join(f"{name}={value}" for name, value in params.items()))
     if saves:
         deck.append(".save " + " ".join(saves))
-    deck += [".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
+    deck += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(deck) + "\n"
 
 

@@ -19,7 +19,6 @@ FIRST, MEASURE = 2.5e-9, 0.5e-9
 STAIRS = (4.4e-9, 3.6e-9, 3.3e-9, 3.1e-9, 2.95e-9, 2.85e-9)
 STEP = 1e-12
 CENTRE, BAND_LOW, BAND_HIGH = 38.5, 38.0, 39.0
-LOCK_DEGREES = 10.0
 PROBES = ["tank_p", "tank_n", "outp", "outn", "vtune", "vvar"]
 KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 TAILS = {"vco": "xcore.xvco.tail", "buffer": "xcore.xbuffer.tail", "cross": "xcore.xbuffer.cross_tail"}
@@ -199,7 +198,7 @@ def stairs(table, levels, tails=None, gates=None, first=FIRST, lengths=STAIRS):
             "f_ghz": frequency / 1e9,
             "vco_amp_mv": 1e3 * waves.amplitude(time, vco, start, stop),
             "pout_dbm": waves.power_dbm(waves.fundamental(time, out, start, stop, waves.frequency(time, out, start, stop))),
-            "drift_deg": waves.phase_drift(time, vco, out, start, stop),
+            **waves.lock_figures(time, vco, out, start, stop),
         }
         if tails:
             row |= tail_figures(table, tails, start, stop)
@@ -234,6 +233,14 @@ def least_slope(points):
     if not found:
         raise waves.MeasureError("no stairs")
     return min(found)
+
+
+def worse_span(spans):
+    """(low, high) that every TEST state covers: the highest low edge and the lowest high edge."""
+    spans = list(spans)
+    if not spans:
+        raise waves.MeasureError("no TEST state was swept")
+    return max(low for low, _ in spans), min(high for _, high in spans)
 
 
 def in_band_codes(points):
@@ -352,23 +359,24 @@ def main(argv=None):
         check = held_frequency(header, cells, folder, other, options.check, "step_check")
         print(f"* check on band {other['band']} at VTUNE {other['level']:.1f} V: corrected {other['f_ghz']:.4f} GHz, "
               f"{check:.4f} GHz held at {options.check * 1e12:g} ps, {100 * (other['f_ghz'] / check - 1):+.3f} %")
-    low, high = -math.inf, math.inf
+    spans = {}
     for test in sorted({point["test"] for point in points}, reverse=True):
         rows = [point for point in points if point["test"] == test]
         print(f"* TEST {test}: band codes {', '.join(str(band) for band in sorted({row['band'] for row in rows}))}")
-        span = tuning.coverage([(row["band"], row["vtune"], row["f_ghz"]) for row in rows], CENTRE)
-        print(f"covered_low_test{test}_ghz = {span[0]:.4f}")
-        print(f"covered_high_test{test}_ghz = {span[1]:.4f}")
+        spans[test] = tuning.coverage([(row["band"], row["vtune"], row["f_ghz"]) for row in rows], CENTRE)
+        print(f"covered_low_test{test}_ghz = {spans[test][0]:.4f}")
+        print(f"covered_high_test{test}_ghz = {spans[test][1]:.4f}")
         pout = tuning.least_in_range([row["f_ghz"] for row in rows], [row["pout_dbm"] for row in rows], BAND_LOW, BAND_HIGH)
         print(f"pout_min_test{test}_dbm = {pout:.3f}")
-        low, high = max(low, span[0]), min(high, span[1])
+    low, high = worse_span(spans.values())
     frequencies = [point["f_ghz"] for point in points]
     print(f"covered_low_ghz = {low:.4f}")
     print(f"covered_high_ghz = {high:.4f}")
     print(f"pout_min_dbm = {tuning.least_in_range(frequencies, [point['pout_dbm'] for point in points], BAND_LOW, BAND_HIGH):.3f}")
     print(f"pout_max_dbm = {max(point['pout_dbm'] for point in points):.3f}")
-    print(f"locked_min = {int(all(point['drift_deg'] < LOCK_DEGREES for point in points))}")
+    print(f"locked_min = {int(all(point['locked'] for point in points))}")
     print(f"drift_max_deg = {max(point['drift_deg'] for point in points):.2f}")
+    print(f"spur_max_dbc = {max(point['spur_dbc'] for point in points):.1f}")
     print(f"vco_amp_min_mv = {min(point['vco_amp_mv'] for point in points):.1f}")
     slope = least_slope(points)
     print(f"kvco_min_ghz_per_v = {slope[0]:.4f}")

@@ -134,6 +134,10 @@ def power_dbm(peak_volts, ohms=100.0):
 
 # LOCK
 
+LOCK_DEGREES = 10.0
+LOCK_SPUR_DBC = -20.0
+
+
 def phase_drift(time, drive, output, start, stop):
     """Peak-to-peak drift in degrees of output's phase against drive over the window.
 
@@ -156,6 +160,62 @@ def phase_drift(time, drive, output, start, stop):
         raise MeasureError("too few output edges after the drive edges")
     turns = np.unwrap(2 * np.pi * np.array(phases)) / (2 * np.pi)
     return 360.0 * (turns.max() - turns.min())
+
+
+def spur_dbc(time, drive, output, start, stop):
+    """Strongest component of output away from the drive's frequency, in dB against output's
+    component at that frequency.
+
+    Output's offset, trend and the drive's harmonics up to the Nyquist frequency of the
+    sampling are fitted and removed first. A harmonic follows the drive by construction, and
+    the fit, unlike a DFT, leaves no leakage of the carrier. The rest is searched beyond one
+    resolution (one over the window) from DC and from every harmonic, on a spectrum
+    interpolated fourfold.
+    """
+    carrier = frequency(time, drive, start, stop)
+    time, output = window(time, output, start=start, stop=stop)
+    if not np.all(np.isfinite(output)):
+        raise MeasureError("the output holds a value that is not finite")
+
+    # The output is carried onto a uniform grid at its median step. Trap's steps are uneven,
+    # and the straight lines that join them leave spurs of their own, near -45 dBc when 2 ps
+    # steps move by up to 0.3 ps.
+    step = float(np.median(np.diff(time)))
+    if step <= 0 or carrier * step > 0.25:
+        raise MeasureError(f"a {step:.3g} s step is too coarse for {carrier:.4g} Hz")
+    count = int((time[-1] - time[0]) / step) + 1
+    grid = time[0] + step * np.arange(count)
+    values = np.interp(grid, time, output)
+    span = count * step
+
+    # offset, trend and harmonics
+    since = grid - grid.mean()
+    harmonics = np.arange(1, int(0.5 / (step * carrier)) + 1)
+    angles = 2 * np.pi * carrier * np.outer(since, harmonics)
+    basis = np.column_stack([np.ones(count), since / span, np.cos(angles), np.sin(angles)])
+    weights, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    fundamental = math.hypot(weights[2], weights[2 + len(harmonics)])
+    rest = values - basis @ weights
+
+    # spectrum of the rest, away from DC and every harmonic
+    points = 1 << int(math.ceil(math.log2(4 * count)))
+    amplitudes = 2 * np.abs(np.fft.rfft(rest, points)) / count
+    frequencies = np.fft.rfftfreq(points, step)
+    nearest = np.abs(frequencies[:, None] - carrier * np.concatenate(([0], harmonics))[None, :]).min(axis=1)
+    away = nearest >= 1 / span
+    if not away.any():
+        raise MeasureError(f"a {span:.3g} s window resolves nothing away from {carrier:.4g} Hz")
+    if fundamental == 0:
+        return math.inf
+    return 20 * math.log10(max(amplitudes[away].max(), 1e-300) / fundamental)
+
+
+def lock_figures(time, drive, output, start, stop):
+    """Phase drift in degrees, strongest spur in dBc, and locked: the drift under
+    LOCK_DEGREES and the spur at or below LOCK_SPUR_DBC."""
+    drift = phase_drift(time, drive, output, start, stop)
+    spur = spur_dbc(time, drive, output, start, stop)
+    return {"drift_deg": drift, "spur_dbc": spur, "locked": drift < LOCK_DEGREES and spur <= LOCK_SPUR_DBC}
 
 
 # SETTLING

@@ -192,6 +192,16 @@ def test_stair_residue_of_a_decaying_gate_kick():
     assert rows[3]["oxide_v"] == pytest.approx(1.6 + 0.6 - 0.6, abs=0.02)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worse_test_state_in_either_order(order):
+    # TEST high covers 37.6 to 39.4 GHz and TEST low 37.8 to 39.2 GHz, then the other way round
+    spans = [(37.6, 39.4), (37.8, 39.2)][::order]
+    assert sweep.worse_span(spans) == (37.8, 39.2)
+    assert sweep.worse_span([(37.6, 39.2), (37.8, 39.4)][::order]) == (37.8, 39.2)
+    with pytest.raises(waves.MeasureError):
+        sweep.worse_span([])
+
+
 def test_stair_residue_of_a_late_vtune():
     table = stair_table([38.5e9] * 7)
     table["v(vtune)"] = table["v(vtune)"] - 0.01

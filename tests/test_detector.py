@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import detector
-from measure.detector import DetectorTableError, drop_mv, falling_steps, read_steps
+from measure.detector import DetectorTableError, drop_mv, falling_steps, offset_mv, read_quiet, read_steps
 
 FIRST_DBM, LAST_DBM = detector.deck_span()
 POWER = np.arange(FIRST_DBM, LAST_DBM + 1)
@@ -14,12 +14,19 @@ def ramp(power):
 
 
 RAMP_DROP_MV = 100 * (1 - 10 ** (-6 / 20))  # 49.881 mV
+RAMP_M12_MV = 100 * 10 ** (-12 / 20)  # 25.119 mV
 
 
 def write_table(folder, power, value, header="# power_dbm det_minus_detref_v\n"):
     path = folder / detector.STEPS_FILE
     rows = "".join(f"{p:g} {v:.9g}\n" for p, v in zip(power, value))
     path.write_text(header + rows)
+    return path
+
+
+def write_quiet(folder, value, header="# det_minus_detref_v\n"):
+    path = folder / detector.QUIET_FILE
+    path.write_text(f"{header}{value:.9g}\n")
     return path
 
 
@@ -59,6 +66,62 @@ def test_dip_at_the_top_counts():
     value = ramp(POWER)
     value[-1] = value[-2] - 1e-6
     assert falling_steps(POWER, value) == 1
+
+
+# OFFSET
+
+@pytest.mark.parametrize("shift", [2.5e-3, -2.5e-3, -40e-3])
+def test_offset_known_answer(shift):
+    undriven, first = offset_mv(shift, POWER, ramp(POWER) + shift)
+    assert undriven == pytest.approx(1e3 * shift, rel=1e-12)
+    assert first == pytest.approx(RAMP_M12_MV + 1e3 * shift, rel=1e-9)
+
+
+def test_offset_keeps_its_sign():
+    assert offset_mv(-1.5e-3, POWER, ramp(POWER))[0] < 0
+    assert offset_mv(1.5e-3, POWER, ramp(POWER))[0] > 0
+    assert offset_mv(0.0, POWER, ramp(POWER) - 0.1)[1] == pytest.approx(RAMP_M12_MV - 100, rel=1e-9)
+
+
+def test_offset_reads_the_first_level_only():
+    value = ramp(POWER)
+    value[0], value[1] = value[1], value[0]
+    assert offset_mv(0.0, POWER, value)[1] == pytest.approx(1e3 * ramp(FIRST_DBM + 1), rel=1e-9)
+    assert offset_mv(0.0, POWER[::-1], value[::-1])[1] == pytest.approx(1e3 * ramp(FIRST_DBM + 1), rel=1e-9)
+
+
+def test_offset_without_first_level_fails():
+    power = POWER[1:]
+    with pytest.raises(DetectorTableError):
+        offset_mv(0.0, power, ramp(power))
+
+
+@pytest.mark.parametrize("undriven", [float("nan"), float("inf")])
+def test_offset_non_finite_fails(undriven):
+    with pytest.raises(DetectorTableError):
+        offset_mv(undriven, POWER, ramp(POWER))
+
+
+@pytest.mark.parametrize("value", [1.25e-3, -1.25e-3])
+def test_read_quiet_round_trip(tmp_path, value):
+    assert read_quiet(write_quiet(tmp_path, value)) == pytest.approx(value, rel=1e-9)
+
+
+def test_missing_quiet_file_fails(tmp_path):
+    with pytest.raises(DetectorTableError):
+        read_quiet(tmp_path / detector.QUIET_FILE)
+
+
+@pytest.mark.parametrize(
+    "text",
+    ["", "# det_minus_detref_v\n", "failed\n", "# det_minus_detref_v\nfailed\n", "0.001 0.002\n",
+     "0.001\n0.002\n", "nan\n", "-inf\n"],
+)
+def test_garbled_quiet_fails(tmp_path, text):
+    path = tmp_path / detector.QUIET_FILE
+    path.write_text(text)
+    with pytest.raises(DetectorTableError):
+        read_quiet(path)
 
 
 # ROW ORDER
@@ -137,15 +200,35 @@ def test_garbled_table_fails(tmp_path, text):
 # COMMAND LINE
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    write_table(tmp_path, POWER, ramp(POWER))
+    write_table(tmp_path, POWER, ramp(POWER) - 1.5e-3)
+    write_quiet(tmp_path, -1.5e-3)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     detector.main()
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == f"top_dbm = {LAST_DBM:g}"
     assert lines[1] == "falling_steps = 0"
-    name, number = lines[2].split(" = ")
-    assert name == "drop_0_to_m6_mv"
-    assert float(number) == pytest.approx(RAMP_DROP_MV, abs=1e-3)
+    figures = dict(line.split(" = ") for line in lines[2:])
+    assert list(figures) == ["drop_0_to_m6_mv", "offset_mv", "offset_m12_mv"]
+    assert float(figures["drop_0_to_m6_mv"]) == pytest.approx(RAMP_DROP_MV, abs=1e-3)
+    assert float(figures["offset_mv"]) == pytest.approx(-1.5, abs=1e-3)
+    assert float(figures["offset_m12_mv"]) == pytest.approx(RAMP_M12_MV - 1.5, abs=1e-3)
+
+
+def test_main_fails_without_quiet_file(tmp_path, monkeypatch):
+    write_table(tmp_path, POWER, ramp(POWER))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        detector.main()
+    assert stop.value.code != 0
+
+
+def test_main_fails_on_failed_quiet_measure(tmp_path, monkeypatch):
+    write_table(tmp_path, POWER, ramp(POWER))
+    (tmp_path / detector.QUIET_FILE).write_text("# det_minus_detref_v\nfailed\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        detector.main()
+    assert stop.value.code != 0
 
 
 @pytest.mark.parametrize(
@@ -159,6 +242,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
 )
 def test_main_rejects_wrong_span(tmp_path, monkeypatch, power):
     write_table(tmp_path, power, ramp(power))
+    write_quiet(tmp_path, 0.0)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
         detector.main()
@@ -166,9 +250,10 @@ def test_main_rejects_wrong_span(tmp_path, monkeypatch, power):
 
 
 def test_deck_reaches_past_the_buffer():
-    # the buffer reaches about 6.9 dBm at ff_cold, and the staircase must end 1 dB above
+    # highest pout_max_dbm of any corner, from signoff sim of the sweep at ff_cold on commit 973b921
+    buffer_top_dbm = 7.727
     assert FIRST_DBM == -12.0
-    assert LAST_DBM >= 7.9
+    assert LAST_DBM >= buffer_top_dbm + 1
 
 
 def write_deck(folder, text):

@@ -74,7 +74,7 @@ def test_supply_order_bench_watches_every_thin_gate():
     text = netlist.read("cells/converter.sp")
     top = ["xconv divp divn out en test vddl vcc 0 converter"]
     found = netlist.devices(text, top, "sg13_lv_nmos") + netlist.devices(text, top, "sg13_lv_pmos")
-    watched = deck_pairs("benches/converter_supply.sp", r"oxide_max, vecmax\(abs\(v\(([\w.]+)\) - (?:v\()?([\w.]+)\)?\)\)")
+    watched = deck_pairs("benches/converter_supply.sp", r"oxide_max, vecmax\(abs\(v\(([\w.]+)\) - (?:v\()?([\w.]+)\)?\) \* ramping\)")
     watched = {tuple(sorted(node.lower() for node in pair)) for pair in watched}
     needed = {tuple(sorted((ports["b"], other))) for _, ports in found for other in (ports["c"], ports["e"], ports["bn"]) if other != ports["b"]}
     assert needed <= watched

@@ -40,7 +40,7 @@ def test_compose(tmp_path):
     assert f".include {tmp_path / 'cells' / 'top.sp'}" in lines
     assert ".include /run/logic.inc" in lines
     assert lines.index(".param band0=1") > lines.index(".param band0=0")
-    assert lines[-7:] == [".save v(a)", ".control", "set wr_singlescale", "set wr_vecnames", "run", ".endc", ".end"]
+    assert lines[-8:] == [".save v(a)", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run", ".endc", ".end"]
     assert lines[-1] == ".end" and lines.count(".end") == 1
 
 

@@ -155,16 +155,28 @@ Notes on these figures:
   resistance and scale the core's wire capacitance by `cap_cpara` (0.9 at ff_cold, 1.1 at
   the slow corners). The sweep carries the detector and the divider's input stage as the
   buffer's load, but not the divider's later stages or the converter.
-- The buffer does not free-run at any corner, so it follows its drive over the whole lock
-  search of +/- 2 GHz. The lock rows print the search's reach, not an edge. The lock bench
+- A run is locked when, over its window, the output's phase against the drive drifts less
+  than 10 degrees and no output component away from the drive and its harmonics comes
+  within 20 dB of it. The lock bench searches with 2 ns windows and confirms each edge it
+  reports over 25 ns. The buffer does not free-run at any corner, so it follows its drive
+  over the whole search of +/- 2 GHz, and the lock rows print the search's reach. The bench
   drives the buffer at 260 mV, under the weakest VCO amplitude of the slow corners' sweeps
-  (286.7 mV at ss_hot in band code 3, out of band there).
-- The start-up bench runs band code 1 at 0.3 V.
+  (286.7 mV at ss_hot in band code 3, out of band there), and prints the output power at
+  both edges. `doc/failures.rst` gives the slowest beat that each window can see.
+- The start-up bench enables and powers down every band code at VTUNE 0.6 V with trap at
+  1 ps, as the sweep runs. The start-up row judges the band code whose frequency there is
+  nearest 38.5 GHz, and the Vce row every code.
 - The detector bench drives the detector from a 100 ohm source without the divider on the
-  same load, which reads the fall about 0.4 mV low (tt).
-- The phase-noise bench places the VCO and buffer schematics itself, because it cuts the
-  pair's couplings by name for .ac and .noise, and the drawn core renumbers them. Its
-  figure is a Leeson estimate.
+  same load, which reads the fall about 0.4 mV low (tt). DETREF is built like DET, so DET -
+  DETREF is about 0 mV with no drive at every corner. Over mismatch it is not (see the
+  pending list).
+- The ring-down bench drives the buffer from the VCO tank of the drawn core with the VCO
+  tail off, in band code 0 at VTUNE 1.2 V, and fits the ring as two coupled modes. The
+  figure is the slower mode. The same bench prints the ring from 50 ohm inputs as a second
+  figure.
+- The phase-noise bench runs the drawn core at the band code and VTUNE that it finds nearest
+  38.5 GHz, takes the carrier at 0.25 ps and the loaded Q from .ac with the pair's
+  couplings cut (see `doc/failures.rst`). Its figure is a Leeson estimate.
 - The supply pushing is -2.02 GHz/V at tt (band code 2, 0.6 V), from a `signoff sim` of the
   pushing bench outside CI on the circuit of this change (that bench holds the extracted core
   without the straps). VVAR follows VCC at 0.82, which the varactor's fold and oxide
@@ -190,7 +202,7 @@ the pending list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make sim` | the whole circuit with the counter at typical, printing its figures |
+| `make sim` | the whole circuit with the counter at typical, printing its figures (about 6 minutes on one core: the chain took 332 s in a `signoff sim` at tt) |
 | `make bench BENCH=sweep CORNER=ss_hot` | one bench at one corner |
 | `make test` | the measurement tests |
 | `make gds` | the core's GDS and its strap geometry in build/gds |
