@@ -16,16 +16,10 @@ sim: rtl gds
 bench: rtl gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# short benches at the crossing corners, outside CI; the table is recorded, failures too
-CROSSINGS_TABLE = build/signoff/erdilb_crossings/spec/table.md
-
+# short benches at the crossing corners, outside CI; doc/crossings.rst records the table, failures too
 crossings: rtl gds
 	signoff run crossings/erdilb_crossings.toml; status=$$?; \
-	test -f $(CROSSINGS_TABLE) || { echo "crossings: no table"; exit 1; }; \
-	{ echo "<!-- written by make crossings from the table of signoff run crossings/erdilb_crossings.toml"; \
-	  echo "     on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches measure layout || echo ' with uncommitted changes'), exit status $$status -->"; \
-	  echo; cat $(CROSSINGS_TABLE); } > doc/crossings_table.md; \
-	exit $$status
+	$(PYTHON) -m measure.crossings build/signoff/erdilb_crossings/spec/table.md $$status doc/crossings.rst && exit $$status
 
 test: rtl gds
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -181,8 +181,8 @@ Notes on these figures:
   pushing bench outside CI on the circuit of this change (that bench holds the extracted core
   without the straps). VVAR follows VCC at 0.82, which the varactor's fold and oxide
   limits set (see `doc/failures.rst`). No row holds the pushing.
-- The crossing corners in `doc/crossings.rst` come from an earlier core and were not run on
-  this one.
+- `doc/crossings.rst` holds the table of the last `make crossings`, which repeats the short
+  benches at four more corners outside CI, misses included, with the commit it ran on.
 - The logic's own current is not in the power figure, because the counter runs as RTL in
   d_cosim and draws nothing. Its budget is about 1 mA at 1.2 V.
 
@@ -210,7 +210,7 @@ the pending list in `signoff/pending`.
 | `make antenna` | the kit's antenna deck on the core, failing on any violation |
 | `make core-png` | the picture of the core's layout in doc/ |
 | `make check` | the tests, the GDS, then `signoff run` on `signoff/core.toml` and `signoff/erdilb.toml` (the CI command) |
-| `make crossings` | the short benches at the crossing corners, outside CI |
+| `make crossings` | the short benches at the crossing corners, outside CI, writing their table into `doc/crossings.rst` |
 
 `.ci/run` installs what the project uses, runs `make check` and prints its CPU time and
 wall time.
