@@ -104,8 +104,10 @@ none does yet. "Pending" means the covering part is on the pending list in
      - Driving the detector past the buffer's full output forward-biases its follower
        bases and judges a region the macro never reaches.
      - minor
-     - The detector sweep runs from -12 dBm to +4 dBm.
-     - ``detector`` rows at every corner.
+     - The detector sweep first ran from -12 dBm to +4 dBm. Row 21 found that short of the
+       buffer's output, and it now runs to +9 dBm, 1 dB or more above the highest output of
+       any corner's sweep (7.71 dBm at ff_cold in the CI run of b7b1c91).
+     - ``detector`` rows at every corner; ``test_deck_reaches_past_the_buffer``.
    * - 13
      - A new START leaves the previous DONE, COUNT and FLAG standing when the divided
        clock or REF is dead, so a dead point reads as a pass.
@@ -173,7 +175,8 @@ none does yet. "Pending" means the covering part is on the pending list in
      - The buffer is a regenerative amplifier, so no lock row could fail whatever its
        cross pair did.
      - minor
-     - The ``ringdown`` bench kicks the undriven buffer and fits the decay of its ring.
+     - The ``ringdown`` bench kicks the undriven buffer and fits the decay of its ring, now
+       on the VCO tank (row 34).
      - ``ringdown`` rows ``buffer_ringdown`` at every corner and
        ``buffer_ringdown_mismatch`` over 8 samples at ff_cold.
    * - 21
@@ -311,9 +314,10 @@ none does yet. "Pending" means the covering part is on the pending list in
      - The bench drives the buffer from the drawn core's VCO tank with the VCO tail off
        and fits two coupled modes; the slower one is the figure, the 50 ohm case a second
        figure. The finding's 0.816 at band code 0 and VTUNE 0.6 V was not reproduced: the
-       drawn core reads 0.977 there.
+       drawn core read 0.977 there. One mismatch sample at ff_cold grew, and a 15 % smaller
+       cross tail with a larger buffer tail brought the worst of 8 to 0.954.
      - Project rows ``buffer_ringdown`` at every corner and ``buffer_ringdown_mismatch``
-       over 8 samples at ff_cold. See the pending list for the mismatch row.
+       over 8 samples at ff_cold.
    * - 35
      - The phase-noise bench ran the schematics at 41.17 GHz (tt) and 42.85 GHz (ff_cold),
        and its loaded Q came from the DC operating point (13.6 at ff_cold).

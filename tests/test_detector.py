@@ -250,8 +250,8 @@ def test_main_rejects_wrong_span(tmp_path, monkeypatch, power):
 
 
 def test_deck_reaches_past_the_buffer():
-    # highest pout_max_dbm of any corner, from signoff sim of the sweep at ff_cold on commit 973b921
-    buffer_top_dbm = 7.727
+    # highest pout_max_dbm of any corner: ff_cold in the CI run of b7b1c91
+    buffer_top_dbm = 7.711
     assert FIRST_DBM == -12.0
     assert LAST_DBM >= buffer_top_dbm + 1
 

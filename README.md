@@ -51,7 +51,7 @@ meet the metal densities without the fill of the level above. The kit's no-fill 
 cover the tank and the RF straps.
 
 The bias block feeds three levels from one resistive replica on VCC. VBB biases the VCO
-and cross-pair bases, VBUF (one resistor step higher) the buffer's common-emitter bases,
+and cross-pair bases, VBUF (0.11 to 0.15 V higher) the buffer's common-emitter bases,
 which keeps the buffer tail in saturation at 1.425 V and its Vce down at 1.575 V. VVAR, the
 varactor gates' bias, is about 0.82 VCC from a divider of its own, which keeps the varactor out of
 inversion up to VTUNE 1.2 V at ss_hot. In power-down a high-value resistor holds
@@ -83,58 +83,61 @@ FLAG and DONE as outputs, at VDDL levels.
 
 Every figure below is the worst over the four corners (tt at 1.5, 2.5 and 1.2 V and 27 C;
 ss_hot and ss_cold at 1.425, 2.375 and 1.14 V and 125 C or -40 C; ff_cold at 1.575, 2.625
-and 1.26 V and -40 C), from the `.ci/run` of commit 973b921 on a fresh clone with an empty
+and 1.26 V and -40 C), from the `.ci/run` of commit b7b1c91 on a fresh clone with an empty
 HOME, which ran `signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on
 `signoff/erdilb.toml` (SIGNOFF OPEN, every failure on the pending list). Every bench
 printed the supplies it simulated, and they match the corner.
 
-The sweep, start-up and chain benches hold the extracted core (Magic, capacitance only,
-with the straps' estimate, the wires at `cap_cpara` and the parallel fingers merged) and the
-other blocks as schematics;
-signoff marks such a row "on the schematic" because those blocks are not drawn. The lock
-and ring-down benches run the buffer alone as a schematic, with the wire capacitance that
-the extracted core puts on its nets. Nothing here comes from the model, which is not
-written yet.
+The sweep, start-up, chain, ring-down and phase-noise benches hold the extracted core
+(Magic, capacitance only, with the straps' estimate, the wires at `cap_cpara` and the
+parallel fingers merged) and the other blocks as schematics; signoff marks such a row "on
+the schematic" because those blocks are not drawn. The lock bench runs the buffer alone as
+a schematic, with the wire capacitance that the extracted core puts on its nets. Nothing
+here comes from the model, which is not written yet.
 
 | row | limit | worst figure | at | netlist of the core |
 |---|---|---|---|---|
-| tuning, low edge of the coverage | at most 38.0 GHz | 37.46 GHz | ff_cold | extracted |
-| tuning, high edge of the coverage | at least 39.0 GHz | 39.65 GHz | ss_hot | extracted |
-| output power over 38.0 to 39.0 GHz | at least 0 dBm | 1.58 dBm | ss_hot | extracted |
+| tuning, low edge of the coverage | at most 38.0 GHz | 37.44 GHz | ff_cold | extracted |
+| tuning, high edge of the coverage | at least 39.0 GHz | 39.63 GHz | ss_hot | extracted |
+| output power over 38.0 to 39.0 GHz | at least 0 dBm | 1.52 dBm | ss_hot | extracted |
 | buffer follows the VCO at every tuning point | 1 | 1 | every corner | extracted |
-| lock range below and above 38.5 GHz, buffer alone | at least 1000 MHz | 2000 MHz (the search's reach) | every corner and 8 samples at tt | buffer schematic and wire loads |
-| enable to 90 % of the VCO amplitude | at most 5 ns | 4.41 ns | ss_hot | extracted |
-| whole circuit, output frequency at band code 2 and 0.6 V | 38.0 to 39.0 GHz | 38.33 GHz | tt | extracted |
+| lock range below and above 38.5 GHz, buffer alone | at least 1000 MHz | 2000 MHz (the search's reach), -3.15 dBm at the edges | every corner and 8 samples at tt | buffer schematic and wire loads |
+| enable to 90 % of the VCO amplitude, band code nearest 38.5 GHz | at most 5 ns | 4.06 ns | ss_hot | extracted |
+| whole circuit, output frequency at band code 2 and 0.6 V | 38.0 to 39.0 GHz | 38.30 GHz | tt | extracted |
 | whole circuit, buffer locked | 1 | 1 | every corner | extracted |
-| whole circuit, count against the simulated frequency | at most 1 count | 0.94 counts | ss_hot | extracted |
-| total power with the test mode on | at most 130 mW | 97.33 mW | tt | extracted |
-| highest HBT Vce over the sweep's stairs | at most 1.6 V | 1.513 V | ff_cold | extracted |
-| highest HBT Vce in the whole circuit, enable to power-down | at most 1.6 V | 1.464 V | ff_cold | extracted |
+| whole circuit, count against the simulated frequency | at most 1 count | 0.80 counts | ss_cold | extracted |
+| total power with the test mode on | at most 130 mW | 97.69 mW | tt | extracted |
+| highest HBT Vce over the sweep's stairs | at most 1.6 V | 1.477 V | ff_cold | extracted |
+| highest HBT Vce in the whole circuit, enable to power-down | at most 1.6 V | 1.435 V | ff_cold | extracted |
 | detector, falling 1 dB steps from -12 to +9 dBm | 0 | 0 | every corner and 8 samples at tt | no core |
 | detector, fall from 0 to -6 dBm | at least 60 mV | 66.4 mV | ss_hot | no core |
-| detector over 8 mismatch samples at tt | 0 steps, at least 60 mV | 0 steps, 69.8 mV | tt | no core |
+| detector over 8 mismatch samples at tt | 0 steps, at least 60 mV | 0 steps, 70.5 mV | tt | no core |
 | test logic bench and reset | 0 failures, 0 unknowns | 0, 0 | Icarus | RTL |
-| phase noise at 1 MHz, Leeson estimate from .noise (stretch) | at most -90 dBc/Hz | -97.1 dBc/Hz | ss_hot | VCO and buffer schematics |
+| phase noise at 1 MHz, Leeson estimate from .noise (stretch) | at most -90 dBc/Hz | -97.6 dBc/Hz at 38.67 GHz | ss_hot | extracted |
 
 The project's own rows:
 
 | row | limit | worst figure | at | netlist of the core |
 |---|---|---|---|---|
-| output power with TEST low / TEST high | at least 0 dBm | 1.58 / 1.72 dBm | ss_hot | extracted |
-| weakest VCO amplitude of the sweep against the lock drive | at least 260 mV | 286.7 mV | ss_hot | extracted |
-| least Kvco between neighbouring stairs | at least 0 GHz/V | 0.286 GHz/V | ss_cold | extracted |
-| varactor gate against its well | at most 1.6 V | 1.576 V | ff_cold | extracted |
-| stairs settled when their windows open | at most 1 % | 0.693 % | ff_cold | extracted |
-| tail saturation margin (Vds less Vdsat less 50 mV) | at least 0 mV | 28.6 mV | ss_hot | extracted |
-| whole circuit, output frequency over DIVOUT frequency | 128 within 0.1 % | 127.9 | ss_hot | extracted |
+| output power with TEST low / TEST high | at least 0 dBm | 1.52 / 1.65 dBm | ss_hot | extracted |
+| weakest VCO amplitude of the sweep against the lock drive | at least 260 mV | 284.8 mV | ss_hot | extracted |
+| least Kvco between neighbouring stairs | at least 0 GHz/V | 0.291 GHz/V | ss_cold | extracted |
+| varactor gate against its well | at most 1.6 V | 1.575 V | ff_cold | extracted |
+| stairs settled when their windows open | at most 1 % | 0.703 % | ff_cold | extracted |
+| tail saturation margin (Vds less Vdsat less 50 mV) | at least 0 mV | 41.0 mV | ss_hot | extracted |
+| whole circuit, output frequency over DIVOUT frequency | 128 within 0.1 % | 127.9 | ss_cold | extracted |
 | divider alone at 36 and 41.5 GHz, 0.2 V a side | 128 within 0.1 % | 128.0 to 128.1 | tt, ss_cold | no core |
 | divider HBT Vce | at most 1.6 V | 1.299 V | ff_cold | no core |
-| detector fall over 8 mismatch samples at ss_hot | at least 60 mV | 64.5 mV | ss_hot | no core |
-| buffer ring-down, envelope from one cycle to the next | under 1 | 0.667 | ff_cold | buffer schematic and wire loads |
-| buffer ring-down over 8 mismatch samples at ff_cold | under 1 | 0.695 | ff_cold | buffer schematic and wire loads |
+| detector fall over 8 mismatch samples at ss_hot | at least 60 mV | 65.2 mV | ss_hot | no core |
+| detector DET - DETREF with no drive | within 3 mV | 0.000 mV (13.6 mV at -12 dBm, tt) | every corner | no core |
+| detector DET - DETREF with no drive, 8 mismatch samples at tt | within 3 mV | 7.38 mV (pending) | tt | no core |
+| buffer ring-down on the VCO tank, slower mode, cycle to cycle | under 1 | 0.935 (0.637 from 50 ohm) | ff_cold | extracted |
+| buffer ring-down over 8 mismatch samples at ff_cold | under 1 | 0.954 | ff_cold | extracted |
+| highest HBT Vce from enable through power-down, every band code | at most 1.6 V | 1.505 V | ff_cold | extracted |
+| carrier of the phase-noise estimate | 38.0 to 39.0 GHz | 38.62 to 38.74 GHz | every corner | extracted |
 | converter thin gate oxides, VDIV up and VDDL at 0 V, settled | at most 0.1 V | 0.0001 V | ss_hot | no core |
-| converter thin gate oxides during a 10 ns / 1 us VDIV ramp | at most 0.1 V | 0.036 / 0.016 V | ss_hot, ff_cold | no core |
-| core alone, band code 1 at 0.3 V (core configuration) | 38.01 to 39.17 GHz at tt, at least 450 mV | 38.59 GHz, 490.5 mV at ss_hot | tt, ss_hot | extracted |
+| converter thin gate oxides during a 10 ns / 1 us VDIV ramp | at most 0.1 V | 0.036 / 0.0004 V | ss_hot | no core |
+| core alone, band code 1 at 0.3 V (core configuration) | 38.01 to 39.17 GHz at tt, at least 450 mV | 38.56 GHz, 486.3 mV at ss_hot | tt, ss_hot | extracted |
 
 Notes on these figures:
 
@@ -146,7 +149,7 @@ Notes on these figures:
   whole VCO periods.
 - Trap at 1 ps reads the tank 0.3 to 0.4 % low. The sweep reruns the stair nearest
   38.5 GHz at 1 ps and at 0.25 ps from the operating point, prints that ratio
-  (`step_ratio`, 1.0029 to 1.0042) and scales every stair by it, with the error growing
+  (`step_ratio`, 1.0030 to 1.0042) and scales every stair by it, with the error growing
   as the square of the frequency. A check outside CI put the corrected figure 0.022 %
   under a run at 0.125 ps, 3.2 GHz from the reference (see `doc/failures.rst`). The
   whole-circuit run scales its output frequency the same way. The count and the divide
@@ -161,7 +164,7 @@ Notes on these figures:
   reports over 25 ns. The buffer does not free-run at any corner, so it follows its drive
   over the whole search of +/- 2 GHz, and the lock rows print the search's reach. The bench
   drives the buffer at 260 mV, under the weakest VCO amplitude of the slow corners' sweeps
-  (286.7 mV at ss_hot in band code 3, out of band there), and prints the output power at
+  (284.8 mV at ss_hot in band code 3, out of band there), and prints the output power at
   both edges. `doc/failures.rst` gives the slowest beat that each window can see.
 - The start-up bench enables and powers down every band code at VTUNE 0.6 V with trap at
   1 ps, as the sweep runs. The start-up row judges the band code whose frequency there is
@@ -186,8 +189,8 @@ Notes on these figures:
 - The logic's own current is not in the power figure, because the counter runs as RTL in
   d_cosim and draws nothing. Its budget is about 1 mA at 1.2 V.
 
-The `.ci/run` of commit 973b921 took 916 s on 8 cores and 99.0 CPU-minutes, inside the 150
-CPU-minutes in which a 2-core machine would finish within CI's 120 minutes. The sweep and
+The `.ci/run` of commit b7b1c91 took 1010 s on 8 cores and 113.2 CPU-minutes, inside the
+150 CPU-minutes in which a 2-core machine would finish within CI's 120 minutes. The sweep and
 the whole-circuit run take most of it. Those benches merge the extracted core's parallel
 MOS fingers into devices with m, which halved their runs (see `doc/failures.rst`).
 
