@@ -9,7 +9,6 @@ from .waves import MeasureError
 CORNER_CAPS = "cornercap.lib"
 WIRE = re.compile(r"(?i)cw\w*")
 NAME = re.compile(r"\w+")
-MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 AREAS = ("as", "ad", "ps", "pd")
 
 
@@ -118,7 +117,7 @@ def merged(body):
         if line is None or not line.lower().startswith("x"):
             continue
         name, nodes, model = netlist.instance(line)
-        if model.lower() not in MOS:
+        if model.lower() not in netlist.KIT_MOS:
             continue
         if len(nodes) != 4:
             raise MeasureError(f"MOS instance without four nets: {line}")

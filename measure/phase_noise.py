@@ -104,12 +104,12 @@ def main():
 
     # The pair's couplings are cut for .ac and .noise: the tank then shows its loaded
     # resistance and Q, and the pair adds its noise without its negative resistance.
-    control = ["run", "wrdata oscillation.txt v(tank_p) v(tank_n) v(vcc) v(vdiv) v(vddl)",
+    saves = ["v(tank_p)", "v(tank_n)", *spice.SUPPLY_PROBES]
+    control = ["run", "wrdata oscillation.txt " + " ".join(saves),
                *(f"alter c.xcore.{name}.c1 capacitance=1e-18" for name in caps),
                "ac lin 1601 20e9 60e9", "let impedance = mag(v(tank_p) - v(tank_n))", "wrdata impedance.txt impedance",
                "save all", "noise v(tank_p, tank_n) iprobe lin 1601 20e9 60e9", "setplot noise1", "wrdata noise.txt onoise_spectrum"]
     params = {"band0": band & 1, "band1": band >> 1, "tune": f"{tune:.4g}", "step": f"{STEP:.4g}", "stop": f"{STOP:.4g}"}
-    saves = ["v(tank_p)", "v(tank_n)", *spice.SUPPLY_PROBES]
     spice.run(spice.compose(BENCH, header, core, params, saves, control), folder, "phase_noise")
 
     oscillation = waves.read_table(folder / "oscillation.txt")

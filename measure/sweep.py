@@ -20,7 +20,6 @@ STAIRS = (4.4e-9, 3.6e-9, 3.3e-9, 3.1e-9, 2.95e-9, 2.85e-9)
 STEP = 1e-12
 CENTRE, BAND_LOW, BAND_HIGH = 38.5, 38.0, 39.0
 PROBES = ["tank_p", "tank_n", "outp", "outn", "vtune", "vvar"]
-KIT_MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 TAILS = {"vco": "xcore.xvco.tail", "buffer": "xcore.xbuffer.tail", "cross": "xcore.xbuffer.cross_tail"}
 GATES = {"p": "xcore.xvco.gate_p", "n": "xcore.xvco.gate_n"}
 SATURATION_MARGIN = 0.05
@@ -97,7 +96,7 @@ def tail_net(text, top, path):
     devices = []
     for line in lines:
         name, nodes, cell = netlist.instance(line)
-        if cell.lower() in KIT_MOS and net in (vector(nodes[0]), vector(nodes[2])):
+        if cell.lower() in netlist.KIT_MOS and net in (vector(nodes[0]), vector(nodes[2])):
             devices.append(f"n.{prefix}{name.lower()}.n{cell.lower()}")
     if not devices:
         raise netlist.NetlistError(f"no MOS has drain or source on {net} (from {path})")
@@ -278,12 +277,12 @@ def run(deck, folder, name):
 
 def held_frequency(header, cells, folder, point, step, name):
     """Frequency in GHz of one stair (band, test, level) held from the operating point at this step."""
-    probes = [f"v({node})" for node in ("tank_p", "tank_n", "outp", "outn", "vtune")]
+    probes = ["v(tank_p)", "v(tank_n)"]
     params = band_params(point["band"], point["test"], point["level"], 0, step, FIRST)
     deck = spice.compose(BENCH, header, cells, params, probes, ["run", f"wrdata {name}.txt " + " ".join(probes)])
     run(deck, folder, name)
     table = waves.read_table(Path(folder) / f"{name}.txt")
-    return stairs(table, [point["level"]])[0]["f_ghz"]
+    return waves.frequency(table["time"], table["v(tank_p)"] - table["v(tank_n)"], FIRST - MEASURE, FIRST) / 1e9
 
 
 def step_ratio(header, cells, folder, point, step=STEP, jobs=1):
