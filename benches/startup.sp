@@ -22,16 +22,22 @@ vtune tune_src 0 {tune}
 rtune tune_src vtune 1k
 
 * MACRO AND LOADS
-.include ../cells/erdilb.sp
-xdut outp outn vtune band0 band1 en test iref divout det detref vcc vdiv vddl 0 erdilb
+* The blocks of the macro as cells/erdilb.sp joins them, less the divider stages after the first
+* and the converter, as in the sweep. Only the divider's input stage loads the buffer, and the
+* whole-circuit run covers the stages behind it from enable through power-down.
+xbias iref en test vbb vbuf vvar gate_vco gate_buf gate_cross bias_det bias_div vcc 0 bias
+xcore tank_p tank_n outp outn vtune band0 band1 vbb vbuf vvar gate_vco gate_buf gate_cross 0 core
+xlines tank_p tank_n outp outn vcc lines
+xdetector outp outn det detref bias_det vcc 0 detector
+xdivider outp outn ck2p ck2n div_line bias_div vdiv 0 divider_input
+* doubler input
 rload outp outn 100
-cdivout divout 0 50f
 cdet det 0 20f
 cdetref detref 0 20f
 
 * TANK NOISE
 * 2 uA rms in 10 ps steps: the tank's 8.7 pA/rtHz from .noise over 50 GHz
-ikick xdut.tank_p xdut.tank_n trrandom(2 10p 0 2u 0)
+ikick tank_p tank_n trrandom(2 10p 0 2u 0)
 
 .options method=trap reltol=1e-3
 .tran {step} {stop} 0 {step}

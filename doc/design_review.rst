@@ -73,7 +73,8 @@ none does yet. "Pending" means the covering part is on the pending list in
      - Start-up and lock benches without the next stage run high in frequency and loop
        gain.
      - minor
-     - The start-up bench carries the whole macro and its loads; the lock bench carries
+     - The start-up bench carries the bias, the core, the lines, the detector and the
+       divider's input stage, the load that the buffer sees; the lock bench carries
        the detector and the divider on the buffer output.
      - ``startup`` and ``lock`` benches as built. The lock and ring-down benches give the
        buffer schematic the wire capacitance of its nets in the extracted core.

@@ -4,9 +4,9 @@ from pathlib import Path
 from . import extracted, spice, sweep, waves
 
 BENCH = Path("benches/startup.sp")
-PROBES = ["v(en)", "v(xdut.tank_p)", "v(xdut.tank_n)", *spice.SUPPLY_PROBES]
-BIAS = {"vbb_v": "xdut.vbb", "vco_tail_v": "xdut.xcore.xvco_tail", "buffer_tail_v": "xdut.xcore.xbuffer_tail",
-        "cross_tail_v": "xdut.xcore.xbuffer_cross_tail"}
+PROBES = ["v(en)", "v(tank_p)", "v(tank_n)", *spice.SUPPLY_PROBES]
+BIAS = {"vbb_v": "vbb", "vco_tail_v": "xcore.xvco_tail", "buffer_tail_v": "xcore.xbuffer_tail",
+        "cross_tail_v": "xcore.xbuffer_cross_tail"}
 CODES = (0, 1, 2, 3)
 # The highest Vce comes in the first swings, before VVAR has risen, and at ff_cold in band
 # code 0 it was the same at VTUNE 0, 0.6 and 1.2 V.
@@ -33,7 +33,7 @@ def t90_ns(table, final_stop=None, final_window=FINAL):
     falling = waves.crossings(time, enable, level, rising=False)
     if final_stop is None:
         final_stop = falling[0] if len(falling) else time[-1]
-    tank = table["v(xdut.tank_p)"] - table["v(xdut.tank_n)"]
+    tank = table["v(tank_p)"] - table["v(tank_n)"]
     keep = (time >= edges[0]) & (time <= final_stop)
     return 1e9 * waves.rise_time(time[keep], tank[keep], edges[0], final_stop - final_window)
 
@@ -59,7 +59,7 @@ def main():
         params = {label: f"{value:.4g}" for label, value in timing.items()} | {"band0": band & 1, "band1": band >> 1, "tune": TUNE}
         log = spice.run(spice.compose(BENCH, header, core, params, PROBES + sweep.vce_saves(vce), control), folder, name)
         table = waves.read_table(folder / f"{name}.txt")
-        tank = table["v(xdut.tank_p)"] - table["v(xdut.tank_n)"]
+        tank = table["v(tank_p)"] - table["v(tank_n)"]
         return {"t90": t90_ns(table), "frequency": waves.frequency(table["time"], tank, DISABLE - FINAL, DISABLE),
                 "vce": sweep.worst_vce(log, vce), "supplies": spice.supplies(table, header),
                 "bias": {label: spice.printed(log, label) for label in BIAS}}

@@ -16,30 +16,34 @@ module counter (
   localparam logic [13:0] FLAG_LOW = 14'd7600;
   localparam logic [13:0] FLAG_HIGH = 14'd7800;
 
-  logic reset;
-  logic request;  // toggled by START, one step ahead of taken while pending
-  logic taken;    // toggled by the REF domain when it opens the gate
-  logic pending;  // a START waits for its gate, results held at zero
-  logic clear;
+  logic       reset;
+  logic [1:0] request;  // Gray count of START edges
+  logic [1:0] seen;     // request as sampled at the last REF edge
+  logic [1:0] taken;    // the request that the open or last window answers
+  logic       pending;  // a START waits for its window, results held at zero
+  logic       clear;
 
   assign reset   = ~en;
-  assign pending = request ^ taken;
+  assign pending = request != taken;
   assign clear   = reset | pending;
 
   // START CAPTURE
-  // START clocks a two-phase request, so its edge alone raises pending and
-  // clears the results with both clocks stopped. The flop loads ~taken, so
-  // further edges before the REF domain answers change nothing. taken follows
-  // one REF period after the gate opens, before any clk_div edge could load a
-  // result, so the result registers leave reset with D equal to Q.
+  // Each START edge steps a two-bit Gray count, so its edge alone raises
+  // pending and clears the results with both clocks stopped, and a START during
+  // a count is never merged into it. Only one bit moves at an edge, so a REF
+  // edge samples either the old request or the new one.
   always_ff @(posedge start or posedge reset)
-    if (reset) request <= 1'b0;
-    else request <= ~taken;
+    if (reset) request <= 2'b00;
+    else request <= {request[0], ~request[1]};
 
   // REF DOMAIN GATE
-  // gate is the only flop that samples pending. All it feeds is a full REF
-  // period away or behind the two clk_div flops, so one stage is enough, and
-  // the gate opens at the first REF edge after START.
+  // The gate opens at the first REF edge after START. One period later taken
+  // becomes the request seen at that opening edge, so any START after it keeps
+  // pending high: the gate then closes for one period and reopens. gate and
+  // seen sample the other domain at the same edge. If they disagree, either
+  // the gate opens a period late or it restarts once, and no request is lost.
+  // pending falls one REF period after the opening, before any clk_div edge
+  // could load a result, so the result registers leave reset with D equal to Q.
   logic       gate;
   logic       gate_last;  // gate one REF period earlier
   logic [7:0] elapsed;    // REF periods since the gate opened
@@ -51,17 +55,17 @@ module counter (
     if (reset) begin
       gate      <= 1'b0;
       gate_last <= 1'b0;
-      taken     <= 1'b0;
+      seen      <= 2'b00;
+      taken     <= 2'b00;
       elapsed   <= '0;
     end else begin
-      // A START after the first period closes the gate for one period, then
-      // reopens it
       if (gate) gate <= ~(last_period | (pending & gate_last));
       else gate <= pending;
 
       gate_last <= gate;
-      taken     <= taken ^ (gate & ~gate_last);
-      elapsed   <= gate ? elapsed + 8'd1 : 8'd0;
+      seen      <= request;
+      if (gate & ~gate_last) taken <= seen;
+      elapsed <= gate ? elapsed + 8'd1 : 8'd0;
     end
 
   // CLK_DIV DOMAIN COUNT

@@ -65,14 +65,14 @@ def test_t90_from_enable_edge():
     enable = np.where(time > 1e-9, 1.2, 0.0)
     growth = 1 - np.exp(-np.clip(time - 2e-9, 0, None) / 0.5e-9)
     tank = 0.5 * growth * np.sin(2 * np.pi * 38.5e9 * time)
-    table = {"time": time, "v(en)": enable, "v(xdut.tank_p)": tank / 2, "v(xdut.tank_n)": -tank / 2}
+    table = {"time": time, "v(en)": enable, "v(tank_p)": tank / 2, "v(tank_n)": -tank / 2}
     # 1 ns of delay after the edge, then 0.5 ns ln 10 of growth
     assert startup.t90_ns(table) == pytest.approx(1 + 0.5 * math.log(10), rel=0.03)
 
 
 def test_t90_needs_one_enable_edge():
     time = np.arange(0, 10e-9, 0.25e-12)
-    table = {"time": time, "v(en)": np.zeros_like(time), "v(xdut.tank_p)": np.sin(2e10 * time), "v(xdut.tank_n)": 0 * time}
+    table = {"time": time, "v(en)": np.zeros_like(time), "v(tank_p)": np.sin(2e10 * time), "v(tank_n)": 0 * time}
     with pytest.raises(waves.MeasureError):
         startup.t90_ns(table)
 

@@ -215,18 +215,36 @@ module counter_tb;
     check($realtime - edge_time > 358.0 * ref_period && $realtime - edge_time < 358.1 * ref_period,
           "restart: DONE one window after the reopened gate");
 
-    // A second START in the first REF period merges into the count
-    measure("before merge", 300.0, 10.0, 1, 0.4, 1);
+    // A second START in the first REF period restarts the count as well: the
+    // gate closes at the second REF edge and reopens at the third
+    measure("before early restart", 300.0, 10.0, 1, 0.4, 1);
     start = 1'b1;
     @(posedge ref_clk);
     edge_time = $realtime;
     start = 1'b0;
     #(0.5 * ref_period);
     pulse_start();
-    wait_done(260.0 * ref_period, came);
-    check(came && $realtime - edge_time > 256.0 * ref_period
-          && $realtime - edge_time < 256.1 * ref_period, "merge: DONE at the first window's end");
-    check(count >= 7679 && count <= 7681, "merge: count of a full window");
+    #(256.5 * ref_period);
+    check(cleared(), "early restart: no DONE at the first window's end");
+    wait_done(10.0 * ref_period, came);
+    check(came && $realtime - edge_time > 259.0 * ref_period
+          && $realtime - edge_time < 259.1 * ref_period, "early restart: DONE one window after the reopened gate");
+    check(count >= 7679 && count <= 7681, "early restart: count of a full window");
+
+    // With PERIODS low, START during the one-period window restarts it
+    measure("before short restart", 300.0, 40.0, 0, 0.3, 0);
+    start = 1'b1;
+    @(posedge ref_clk);
+    edge_time = $realtime;
+    start = 1'b0;
+    #(0.52 * ref_period);
+    pulse_start();
+    #(ref_period);
+    check(cleared(), "short restart: no DONE at the first window's end");
+    wait_done(5.0 * ref_period, came);
+    check(came && $realtime - edge_time > 3.0 * ref_period
+          && $realtime - edge_time < 3.4 * ref_period, "short restart: DONE one period after the reopened gate");
+    check(count >= 7 && count <= 8, "short restart: count of a full window");
 
     // Review case: START with both clocks dead clears an in-band result
     measure("count 7700", 7700.0 * 10.0 / 256.0, 10.0, 1, 0.5, 1);

@@ -167,8 +167,10 @@ Notes on these figures:
   (284.8 mV at ss_hot in band code 3, out of band there), and prints the output power at
   both edges. `doc/failures.rst` gives the slowest beat that each window can see.
 - The start-up bench enables and powers down every band code at VTUNE 0.6 V with trap at
-  1 ps, as the sweep runs. The start-up row judges the band code whose frequency there is
-  nearest 38.5 GHz, and the Vce row every code.
+  1 ps, as the sweep runs, with the sweep's load (the divider's input stage, no later stages
+  and no converter). The start-up row judges the band code whose frequency there is nearest
+  38.5 GHz, and the Vce row every code. At ss_hot the four t90 figures came within 0.2 % of
+  those of the whole macro in the CI run of 558f676, at about a fifth of the CPU time.
 - The detector bench drives the detector from a 100 ohm source without the divider on the
   same load, which reads the fall about 0.4 mV low (tt). DETREF is built like DET, so DET -
   DETREF is about 0 mV with no drive at every corner. Over mismatch it is not (see the
