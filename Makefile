@@ -3,25 +3,26 @@ CORNER  ?= tt
 PYTHON  ?= python3
 
 include rtl/rtl.mk
+include model/model.mk
 
 .PHONY: all sim bench test check crossings clean
 
-all: rtl
+all: rtl model
 
 # whole circuit at typical, with the counter in Icarus
-sim: rtl gds
+sim: rtl model gds
 	signoff sim $(CONFIG) chain --corner tt
 
 # one bench at one corner: make bench BENCH=sweep CORNER=ss_hot
-bench: rtl gds
+bench: rtl model gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # short benches at the crossing corners, outside CI; doc/crossings.rst records the table, failures too
-crossings: rtl gds
+crossings: rtl model gds
 	signoff run crossings/erdilb_crossings.toml; status=$$?; \
 	$(PYTHON) -m measure.crossings build/signoff/erdilb_crossings/spec/table.md $$status doc/crossings.rst && exit $$status
 
-test: rtl gds
+test: rtl model gds
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # every configuration in signoff/, the drawn core first
@@ -59,5 +60,5 @@ antenna: $(CORE_DIR)/core.gds
 	echo "antenna: $$count items in $$report"; \
 	[ "$$count" -eq 0 ]
 
-clean: rtl-clean
+clean: rtl-clean model-clean
 	rm -rf build

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import extracted, netlist, spice, tuning, waves
+from . import extracted, model, netlist, spice, tuning, waves
 
 BENCH = Path("benches/sweep.sp")
 RISE = 0.2
@@ -196,6 +196,7 @@ def stairs(table, levels, tails=None, gates=None, first=FIRST, lengths=STAIRS):
             "vtune": waves.time_mean(time, table["v(vtune)"], start, stop),
             "f_ghz": frequency / 1e9,
             "vco_amp_mv": 1e3 * waves.amplitude(time, vco, start, stop),
+            "out_cm_v": waves.time_mean(time, 0.5 * (table["v(outp)"] + table["v(outn)"]), start, stop),
             "pout_dbm": waves.power_dbm(waves.fundamental(time, out, start, stop, waves.frequency(time, out, start, stop))),
             **waves.lock_figures(time, vco, out, start, stop),
         }
@@ -347,6 +348,12 @@ def main(argv=None):
         writer.writeheader()
         writer.writerows(points)
 
+    # MODEL
+    # fitted from the TEST-high stairs at 0, 0.4, 0.8 and 1.2 V, checked at the others
+    common = float(np.mean([point["out_cm_v"] for point in points if point["test"] == 1]))
+    error, where, card = model.check(header, cells, folder, points, common)
+    (folder / "erdilb_lo.lib").write_text(card)
+
     for name in spice.SUPPLIES:
         print(f"{name} = {np.mean([run[name] for run in supplies]):.4f}")
     print(f"step_ratio = {ratio:.6f}")
@@ -394,6 +401,8 @@ def main(argv=None):
     print(f"* least tail margin on the {margin[1]}")
     print(f"vce_max_v = {worst[0]:.4f}")
     print(f"* highest Vce on {worst[1]}")
+    print(f"model_error_pct = {error:.4f}")
+    print(f"* model against the transistors, worst held-back stair: {where}; card in erdilb_lo.lib")
     return 0
 
 
