@@ -4,17 +4,18 @@ PYTHON  ?= python3
 
 include rtl/rtl.mk
 include model/model.mk
+include flow/flow.mk
 
-.PHONY: all sim bench test check crossings clean
+.PHONY: all sim bench test check crossings plots clean
 
-all: rtl model
+all: rtl model flow
 
 # whole circuit at typical, with the counter in Icarus
-sim: rtl model gds
+sim: rtl model flow gds
 	signoff sim $(CONFIG) chain --corner tt
 
 # one bench at one corner: make bench BENCH=sweep CORNER=ss_hot
-bench: rtl model gds
+bench: rtl model flow gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # short benches at the crossing corners, outside CI; doc/crossings.rst records the table, failures too
@@ -26,9 +27,14 @@ test: rtl model gds
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # every configuration in signoff/, the drawn core first
-check: test gds
+check: test gds flow
 	signoff run signoff/core.toml
 	signoff run signoff/erdilb.toml
+
+# datasheet plots and doc/results.rst from one signoff run: make plots RUN_NAME="CI run of 1234abc"
+RUN ?= build/signoff/erdilb
+plots:
+	$(PYTHON) doc/plots.py $(RUN) --run "$(RUN_NAME)" --out doc
 
 # DRAWN CORE
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -60,5 +66,5 @@ antenna: $(CORE_DIR)/core.gds
 	echo "antenna: $$count items in $$report"; \
 	[ "$$count" -eq 0 ]
 
-clean: rtl-clean model-clean
+clean: rtl-clean model-clean flow-clean
 	rm -rf build

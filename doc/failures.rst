@@ -666,3 +666,18 @@ point, with EN high, at the band code and VTUNE it evaluates, the pair's two cou
 capacitors cut to 1 aF, as the centre frequency over the -3 dB width of the tank's
 differential impedance. The pair then adds its noise and loading but no negative
 resistance.
+
+START merged into a running count
+---------------------------------
+
+The counter's START was a two-phase request of one bit, toggled to the opposite of the REF
+domain's acknowledge, and the acknowledge followed one REF period after the gate opened. A
+START in that first period found the request already pending and changed nothing. With
+PERIODS low the first period is the whole window, so a START at 20 ns after a gate that
+opened at 7 ns gave DONE at 51.7 ns with the count of the earlier window.
+
+The request is now a two-bit Gray count of START edges, and the REF domain keeps the value
+that it sampled at the opening edge. Any START after that edge leaves the request ahead of
+it, so the gate closes for one period and reopens, in both PERIODS states. The logic bench
+checks a START half a period after the gate opens with PERIODS high and with PERIODS low.
+The bench of the earlier RTL fails those four checks.

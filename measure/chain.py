@@ -1,6 +1,8 @@
 import math
 from pathlib import Path
 
+from flow import run as flow
+
 from . import extracted, spice, sweep, waves
 
 BENCH = Path("benches/chain.sp")
@@ -92,8 +94,18 @@ def main():
     found = spice.supplies(table, header) | figures(table)
     ratio, _, fine = sweep.step_ratio(header, core, folder, {"band": BAND, "test": 1, "level": TUNE}, STEP)
     found |= {"step_ratio": ratio, "fout_raw_ghz": found["fout_ghz"], "fout_ghz": sweep.corrected(found["fout_ghz"], ratio, fine)}
+
+    # The counter runs as RTL and draws nothing here, so its own power is added from the
+    # routed counter's power report at 300 MHz.
+    try:
+        logic = flow.logic_power_mw()
+    except flow.FlowError as error:
+        raise waves.MeasureError(f"logic power: {error}") from None
+    found |= {"power_circuit_mw": found["power_mw"], "logic_power_mw": logic, "power_mw": found["power_mw"] + logic}
     for name, value in found.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"* power_mw adds logic_power_mw, an estimate from the routed counter's power report at "
+          f"{flow.POWER_CLK_DIV_MHZ:g} MHz (typical Liberty), to the simulated power_circuit_mw")
     print(f"vce_max_v = {worst[0]:.4f}")
     print(f"* highest Vce on {worst[1]}")
 
