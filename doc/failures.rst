@@ -681,3 +681,11 @@ that it sampled at the opening edge. Any START after that edge leaves the reques
 it, so the gate closes for one period and reopens, in both PERIODS states. The logic bench
 checks a START half a period after the gate opens with PERIODS high and with PERIODS low.
 The bench of the earlier RTL fails those four checks.
+
+Logic fault taken for a crash
+-----------------------------
+
+The planted slip that closes the gate after 255 periods failed 69 checks of the logic
+bench, but the bench ended with ``$fatal`` on any failed check, so the run exited 1 and
+signoff read it as a bench that gave no value, not as a failed row. The bench now prints
+``failures`` and ends normally, and only its watchdog stops it with an error.
