@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
 against the kit's model cards. A second reading of the plan added two cases, and a
 reading of the first drawn core (rows 25 to 31) added seven more, each with a short run
 beside a CI build of that core, and a reading of the benches on the redrawn core (rows 32
-to 38) seven more. Each
+to 38) seven more. Rows 39 to 41 were met while the model, the flow and the planted faults
+were built. Each
 finding below is kept with the test or run that covers it now, or with the reason why
 none does yet. "Pending" means the covering part is on the pending list in
 ``signoff/pending``.
@@ -351,3 +352,27 @@ none does yet. "Pending" means the covering part is on the pending list in
        is gone; ``sweep.worse_span`` is tested in both orders.
      - ``test_worse_test_state_in_either_order``, ``test_deck_reaches_past_the_buffer``
        and the crossings table of the recorded run.
+   * - 39
+     - A START during a count with PERIODS low (20 ns, after a gate that opened at 7 ns)
+       gave DONE at 51.7 ns with the count of the earlier window.
+     - serious
+     - START steps a two-bit Gray count, and the REF domain keeps the request that it
+       sampled at the opening edge, so any later START restarts the count in both PERIODS
+       states.
+     - The logic bench's early and short restart checks, which the earlier RTL fails.
+   * - 40
+     - A planted slip in the counter failed 69 checks of the logic bench, but the bench
+       exited 1 and signoff read it as no value, so the fault was not caught.
+     - minor
+     - The bench ends normally and prints ``failures``; only its watchdog is an error.
+     - Fault ``gate_after_255``.
+   * - 41
+     - A fault reruns its row at each of the row's corners, and the sweep takes about a
+       quarter hour of CPU a corner, so a tuning fault at every corner would pass CI's
+       150 CPU-minutes.
+     - minor
+     - The fault that moves the model's tables is aimed at ``lock_drive_amplitude``, the
+       sweep's row at the two slow corners. The start-up bench carries the sweep's load
+       instead of the whole macro, which cut its CPU time to about a fifth with t90 within
+       0.2 % at ss_hot.
+     - Fault ``vco_leg_finger``; the CPU time of ``.ci/run`` in the README.

@@ -1,9 +1,9 @@
 current_design counter
 
 # CLOCKS
-# The fastest VCO over the corners reached 41.693 GHz in the CI run of 558f676
-# (band code 0 at VTUNE 1.2 V), 326 MHz once divided by 128. 2.8 ns (357 MHz)
-# leaves 9 % on top of that.
+# The fastest stair of the sweep over the corners was 43.618 GHz in the CI run of
+# 558f676 (ff_cold, band code 0 at VTUNE 1.2 V), 341 MHz once divided by 128.
+# 2.8 ns (357 MHz) leaves 5 % on top of that.
 # Synthesis maps at clk_period. The flow reads it from the first line that sets it
 # or names the create_clock option, comments included, so it stays on top.
 set clk_period 2.8

@@ -81,9 +81,12 @@ FLAG and DONE as outputs, at VDDL levels.
 
 ## Results
 
+The datasheet (`doc/datasheet.rst`) gives the pins, supplies and modes, the results by corner
+(`doc/results.rst`) and the main curves, from the same run as the tables below.
+
 Every figure below is the worst over the four corners (tt at 1.5, 2.5 and 1.2 V and 27 C;
 ss_hot and ss_cold at 1.425, 2.375 and 1.14 V and 125 C or -40 C; ff_cold at 1.575, 2.625
-and 1.26 V and -40 C), from the `.ci/run` of commit b7b1c91 on a fresh clone with an empty
+and 1.26 V and -40 C), from the `.ci/run` of commit ea885b0 on a fresh clone with an empty
 HOME, which ran `signoff run` on `signoff/core.toml` (SIGNOFF PASS) and on
 `signoff/erdilb.toml` (SIGNOFF OPEN, every failure on the pending list). Every bench
 printed the supplies it simulated, and they match the corner.
@@ -92,8 +95,9 @@ The sweep, start-up, chain, ring-down and phase-noise benches hold the extracted
 (Magic, capacitance only, with the straps' estimate, the wires at `cap_cpara` and the
 parallel fingers merged) and the other blocks as schematics; signoff marks such a row "on
 the schematic" because those blocks are not drawn. The lock bench runs the buffer alone as
-a schematic, with the wire capacitance that the extracted core puts on its nets. Nothing
-here comes from the model, which is not written yet.
+a schematic, with the wire capacitance that the extracted core puts on its nets. The model
+row compares the Verilog-A model with the extracted core's stairs, the flag rows run the
+model with the counter RTL, and the flow rows judge the routed counter.
 
 | row | limit | worst figure | at | netlist of the core |
 |---|---|---|---|---|
@@ -106,13 +110,17 @@ here comes from the model, which is not written yet.
 | whole circuit, output frequency at band code 2 and 0.6 V | 38.0 to 39.0 GHz | 38.30 GHz | tt | extracted |
 | whole circuit, buffer locked | 1 | 1 | every corner | extracted |
 | whole circuit, count against the simulated frequency | at most 1 count | 0.80 counts | ss_cold | extracted |
-| total power with the test mode on | at most 130 mW | 97.69 mW | tt | extracted |
+| total power with the test mode on | at most 130 mW | 98.54 mW (0.84 mW of it the counter's estimate from the flow) | tt | extracted |
 | highest HBT Vce over the sweep's stairs | at most 1.6 V | 1.477 V | ff_cold | extracted |
 | highest HBT Vce in the whole circuit, enable to power-down | at most 1.6 V | 1.435 V | ff_cold | extracted |
 | detector, falling 1 dB steps from -12 to +9 dBm | 0 | 0 | every corner and 8 samples at tt | no core |
 | detector, fall from 0 to -6 dBm | at least 60 mV | 66.4 mV | ss_hot | no core |
 | detector over 8 mismatch samples at tt | 0 steps, at least 60 mV | 0 steps, 70.5 mV | tt | no core |
+| model against the transistors on frequency, worst held-back stair | at most 1 % | 0.470 % | ff_cold | model against extracted |
+| flag on the model at 256 periods of 10 MHz: 38.05, 38.95 / 37.95, 39.05 GHz | set / clear | set, set / clear, clear (7610, 7790 / 7590, 7810 counts) | tt | model and RTL |
 | test logic bench and reset | 0 failures, 0 unknowns | 0, 0 | Icarus | RTL |
+| counter through the OpenROAD flow, setup / hold slack with a 5 % derate | at least 0 ns | 0.408 ns (slow) / 0.069 ns (fast) | slow and fast Liberty | routed |
+| counter through the OpenROAD flow, routing and DRC violations | 0 | 0 | routed GDS | routed |
 | phase noise at 1 MHz, Leeson estimate from .noise (stretch) | at most -90 dBc/Hz | -97.6 dBc/Hz at 38.67 GHz | ss_hot | extracted |
 
 The project's own rows:
@@ -182,24 +190,61 @@ Notes on these figures:
 - The phase-noise bench runs the drawn core at the band code and VTUNE that it finds nearest
   38.5 GHz, takes the carrier at 0.25 ps and the loaded Q from .ac with the pair's
   couplings cut (see `doc/failures.rst`). Its figure is a Leeson estimate.
-- The supply pushing is -2.02 GHz/V at tt (band code 2, 0.6 V), from a `signoff sim` of the
-  pushing bench outside CI on the circuit of this change (that bench holds the extracted core
-  without the straps). VVAR follows VCC at 0.82, which the varactor's fold and oxide
+- The supply pushing is -2.05 GHz/V at tt (band code 2, 0.6 V), from a `signoff sim` of the
+  pushing bench outside CI on commit 7462e31 (that bench holds the extracted core without the
+  straps). VVAR follows VCC at 0.82, which the varactor's fold and oxide
   limits set (see `doc/failures.rst`). No row holds the pushing.
 - `doc/crossings.rst` holds the table of the last `make crossings`, which repeats the short
   benches at four more corners outside CI, misses included, with the commit it ran on.
-- The logic's own current is not in the power figure, because the counter runs as RTL in
-  d_cosim and draws nothing. Its budget is about 1 mA at 1.2 V.
+- The counter runs as RTL in d_cosim and draws nothing in the simulation. The power figure
+  therefore adds the counter's own 0.84 mW, an estimate from OpenSTA's power report of the
+  routed counter with the typical Liberty (1.2 V, 25 C), clk_div at 300 MHz, REF at 40 MHz
+  and OpenSTA's default input activity.
+- The model (`model/erdilb.va`) holds the VCO and buffer as tables over VTUNE for each band
+  code. The sweep fits it at each corner from its TEST-high stairs at 0, 0.4, 0.8 and 1.2 V,
+  writes the card into its run folder (`erdilb_lo.lib`), simulates the model at the stairs
+  in between and prints the worst frequency error (0.34 to 0.47 %, from the tuning curve's
+  bend between stairs). The logic_model bench gives the model a straight tuning line written
+  in the bench and runs it at exactly 37.95, 38.05, 38.95 and 39.05 GHz into the counter RTL,
+  with REF and START from 200 ohm with 50 ps edges. `doc/datasheet.rst` says how to use the
+  model.
+- `make flow` takes the counter through the kit's stock OpenROAD flow (`flow/`), with the
+  slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5 % derate and clk_div at 2.8 ns,
+  5 % faster than the fastest stair of the sweep over 128 (43.62 GHz at ff_cold in band
+  code 0 at 1.2 V).
+  The flow bench times each corner in a session of its own on the routed design, and counts
+  the router's violations and the kit's DRC deck on the routed GDS. The kit's density rules
+  are left out of that count, because a block this small cannot meet them (Metal1 at 14.2 %
+  against 35 %). The bench prints each density marker that it leaves out.
 
-The `.ci/run` of commit b7b1c91 took 1010 s on 8 cores and 113.2 CPU-minutes, inside the
-150 CPU-minutes in which a 2-core machine would finish within CI's 120 minutes. The sweep and
-the whole-circuit run take most of it. Those benches merge the extracted core's parallel
-MOS fingers into devices with m, which halved their runs (see `doc/failures.rst`).
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project,
+and it must turn a passing row into a failing one. A fault reruns its row at that row's
+corners, so each is aimed at a short bench.
+
+| fault | slip | caught by | run of ea885b0 |
+|---|---|---|---|
+| `vco_leg_finger` | the bias block's VCO leg diode with three fingers instead of two, so the VCO tail mirrors two thirds of its current and the model's tables move with it | `lock_drive_amplitude` (sweep at ss_hot and ss_cold) | caught, 6.1 mV at ss_hot against at least 260 mV (268.3 mV at ss_cold) |
+| `detref_one_follower` | DETREF from one follower on the whole sink | `detector_offset` at every corner | caught, 14.4 to 25.3 mV at the four corners against +/-3 mV |
+| `buffer_input_via` | a dropped TopMetal2 via on the buffer input caps in `layout/core.py` | LVS of the core | caught, 31 nets in the layout against 29 in the schematic, TP and TN each short of a MIM top plate |
+| `gate_after_255` | the counter's gate closing after 255 REF periods | the logic bench | caught, 69 failed checks |
+
+The fault that moves the model's tables is aimed at the sweep's row with the fewest corners.
+Aimed at a row of every corner, it would rerun the sweep four times, about an hour of CPU.
+
+## CPU time
+
+The `.ci/run` of commit ea885b0 took 1337 s on 8 cores and 132.7 CPU-minutes, inside the 150
+CPU-minutes in which a 2-core machine would finish within CI's 120 minutes. The sweep and the
+whole-circuit run take most of it. Those benches merge the extracted core's parallel MOS
+fingers into devices with m, which halved their runs (see `doc/failures.rst`).
 
 ## Running
 
 The project needs ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus
-Verilog, Yosys, KLayout with its Python module, Magic and Netgen, Python 3 with numpy,
+Verilog, Yosys, KLayout with its Python module, Magic and Netgen, OpenVAF, OpenROAD and the
+OpenROAD flow scripts under `$FLOW_HOME` (platform ihp-sg13g2), Python 3 with numpy,
 scipy, matplotlib and pytest, and the sign-off command `signoff`, which judges every row
 of the specification and runs DRC, LVS and extraction of the drawn core. Only a run whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on
@@ -210,11 +255,14 @@ the pending list in `signoff/pending`.
 | `make sim` | the whole circuit with the counter at typical, printing its figures (about 6 minutes on one core: the chain took 332 s in a `signoff sim` at tt) |
 | `make bench BENCH=sweep CORNER=ss_hot` | one bench at one corner |
 | `make test` | the measurement tests |
+| `make model` | the Verilog-A model, compiled by OpenVAF into build/model |
+| `make flow` | the counter through the OpenROAD flow into build/flow |
+| `make plots RUN_NAME="CI run of 1234abc"` | the datasheet's plots and `doc/results.rst` from the signoff run in build/signoff/erdilb |
 | `make gds` | the core's GDS and its strap geometry in build/gds |
 | `make straps` | the strap and ground-drop table in doc/core_straps.rst |
 | `make antenna` | the kit's antenna deck on the core, failing on any violation |
 | `make core-png` | the picture of the core's layout in doc/ |
-| `make check` | the tests, the GDS, then `signoff run` on `signoff/core.toml` and `signoff/erdilb.toml` (the CI command) |
+| `make check` | the tests, the GDS, the flow, then `signoff run` on `signoff/core.toml` and `signoff/erdilb.toml` (the CI command) |
 | `make crossings` | the short benches at the crossing corners, outside CI, writing their table into `doc/crossings.rst` |
 
 `.ci/run` installs what the project uses, runs `make check` and prints its CPU time and
