@@ -28,7 +28,7 @@ missed ones too.
      - ff, res/cap wcs, hbt bcs, 1.575/2.625/1.26 V, -40 C
      - most buffer loop gain, swing and Vce, and the lowest tank frequency
 
-The table below comes from that run on commit def9eec, which passed.
+The table below comes from that run on commit 9492d75, which passed.
 
 .. list-table::
    :header-rows: 1
@@ -43,11 +43,11 @@ The table below comes from that run on commit def9eec, which passed.
      - Status
    * - From enable to 90% of the final VCO amplitude
      - at most 5
-     - 4.3239
+     - 4.3202
      - ns
      - ss_hot_passives_bcs
-     - 2.1104
-     - 4.3239
+     - 2.1096
+     - 4.3202
      - met on the schematic
    * - Steps of 1 dB from -12 dBm to full output at which the untrimmed detector output fails to rise
      - at most 0
@@ -75,11 +75,11 @@ The table below comes from that run on commit def9eec, which passed.
      - met on the schematic
    * - Highest collector-emitter voltage of any HBT from enable through power-down, over every band code
      - at most 1.6
-     - 1.4682
+     - 1.467
      - V
      - ff_cold_passives_wcs
-     - 1.3658
-     - 1.4682
+     - 1.3653
+     - 1.467
      - met on the schematic
    * - Shortest divider output period in input cycles at 36 and 41.5 GHz, 128 within 0.1 %
      - at least 127.872
