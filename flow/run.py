@@ -141,15 +141,20 @@ def parse_route_errors(text):
     return value
 
 
-def parse_lyrdb(text):
+def report_items(text, what):
+    """(database, item list) of a KLayout report database."""
     try:
         database = ElementTree.fromstring(text)
     except ElementTree.ParseError as error:
-        raise FlowError(f"the DRC report is garbled: {error}") from None
+        raise FlowError(f"the {what} report is garbled: {error}") from None
     items = database.find("items")
     if database.tag != "report-database" or items is None:
-        raise FlowError("the DRC report holds no item list")
+        raise FlowError(f"the {what} report holds no item list")
+    return database, items
 
+
+def parse_lyrdb(text):
+    _, items = report_items(text, "DRC")
     counts = {}
     for item in items.findall("item"):
         category = (item.findtext("category") or "").strip().strip("'")
@@ -162,14 +167,7 @@ DENSITY_VALUE = re.compile(r"^(ratio|limit)_percent\s*:\s*(\S+)(?:\s+\((min|max)
 
 
 def parse_density(text):
-    try:
-        database = ElementTree.fromstring(text)
-    except ElementTree.ParseError as error:
-        raise FlowError(f"the density report is garbled: {error}") from None
-    items = database.find("items")
-    if database.tag != "report-database" or items is None:
-        raise FlowError("the density report holds no item list")
-
+    database, items = report_items(text, "density")
     layers = {}
     for category in database.iter("category"):
         found = DENSITY_RULE.search(category.findtext("description") or "")

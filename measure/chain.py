@@ -66,15 +66,26 @@ def figures(table):
     return found
 
 
-def main():
-    header, cells, folder = spice.environment()
+def counter_wrapper(folder):
+    """The counter's d_cosim wrapper in folder, with the compiled RTL linked beside it.
+
+    ngspice lowercases sim_args and finds the vvp from the run's folder.
+    """
     if not COMPILED.is_file():
         raise waves.MeasureError(f"{COMPILED} is missing: build the RTL first (make rtl)")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     link = folder / "counter.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(COMPILED.resolve())
     wrapper = folder / "logic.inc"
     wrapper.write_text((BENCH.parent / "logic.inc").read_text().replace("$ROOT/build/rtl/counter.vvp", "counter.vvp"))
+    return wrapper
+
+
+def main():
+    header, cells, folder = spice.environment()
+    wrapper = counter_wrapper(folder)
 
     core = extracted.for_bench(header, cells, folder)
     vce = sweep.hbt_vce(BENCH, core)

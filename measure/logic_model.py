@@ -3,11 +3,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, spice, waves
+from . import chain, model, spice, waves
 from .waves import MeasureError
 
 BENCH = Path("benches/logic_model.sp")
-COMPILED = Path("build/rtl/counter.vvp")
 # just below, just inside, just inside and just above the flag window of 7600 to 7800 counts
 CASES = {"37p95": 37.95, "38p05": 38.05, "38p95": 38.95, "39p05": 39.05}
 ENABLE = 0.5e-9
@@ -18,8 +17,7 @@ PERIODS = 256
 STOP = REF_FIRST + (PERIODS + 1) * REF_PERIOD
 GRID = 1e-9
 READ_DELAY = 10e-9
-BITS = [f"count{bit}" for bit in range(14)]
-PROBES = [f"v({name})" for name in ["vddl", "done", "flag", *BITS]]
+PROBES = [f"v({name})" for name in ["vddl", "done", "flag", *chain.BITS]]
 # ngspice carries on and exits 0 after each of these
 COSIM_FAULTS = ("mismatched xspice/co-simulator", "unable to open input file", "has already run and can not be reused")
 
@@ -50,7 +48,7 @@ def figures(table):
     if index >= len(time):
         raise MeasureError(f"DONE rises at {time[risen[0]]:.4g} s, too late to read the count")
     found = {"done": level(table, "done", index, supply), "flag": level(table, "flag", index, supply)}
-    found["count"] = sum(level(table, bit, index, supply) << position for position, bit in enumerate(BITS))
+    found["count"] = sum(level(table, bit, index, supply) << position for position, bit in enumerate(chain.BITS))
     if not found["done"]:
         raise MeasureError(f"DONE rises at {time[risen[0]]:.4g} s and falls again")
     return found
@@ -62,32 +60,24 @@ def check_log(log):
             raise MeasureError(f"the co-simulation failed: {fault}")
 
 
-def run_case(header, cells, folder, name, ghz):
+def run_case(header, cells, folder, wrapper, name, ghz):
     timing = {"enable": ENABLE, "start": START, "ref_first": REF_FIRST, "ref_period": REF_PERIOD, "step": GRID, "stop": STOP}
     params = {"ghz": f"{ghz:.6g}"} | {key: f"{value:.6g}" for key, value in timing.items()}
     table_file = f"logic_model_{name}.txt"
     control = [model.load_line(), "run", "linearize " + " ".join(PROBES), f"wrdata {table_file} " + " ".join(PROBES)]
-    deck = spice.compose(BENCH, header, cells, params, PROBES, control, replace={"logic.inc": folder / "logic.inc"})
+    deck = spice.compose(BENCH, header, cells, params, PROBES, control, replace={"logic.inc": wrapper})
     check_log(spice.run(deck, folder, f"logic_model_{name}"))
     return waves.read_table(folder / table_file)
 
 
 def main():
     header, cells, folder = spice.environment()
-    if not COMPILED.is_file():
-        raise MeasureError(f"{COMPILED} is missing: build the RTL first (make rtl)")
+    wrapper = chain.counter_wrapper(folder)
     model.load_line()
-
-    # ngspice lowercases sim_args and finds the vvp from the run's folder
-    folder.mkdir(parents=True, exist_ok=True)
-    link = folder / "counter.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(COMPILED.resolve())
-    (folder / "logic.inc").write_text((BENCH.parent / "logic.inc").read_text().replace("$ROOT/build/rtl/counter.vvp", "counter.vvp"))
 
     # Icarus runs once in a process, so each frequency has its own run
     with ThreadPoolExecutor(2) as pool:
-        tables = dict(zip(CASES, pool.map(lambda name: run_case(header, cells, folder, name, CASES[name]), CASES)))
+        tables = dict(zip(CASES, pool.map(lambda name: run_case(header, cells, folder, wrapper, name, CASES[name]), CASES)))
 
     supplies = [spice.supplies(table, header, rails=("vddl_v",))["vddl_v"] for table in tables.values()]
     print(f"vddl_v = {np.mean(supplies):.4f}")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import logic_model, waves
+from measure import chain, logic_model, waves
 from measure.waves import MeasureError
 
 SUPPLY = 1.2
@@ -85,6 +85,6 @@ def test_missing_vvp(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(logic_model, "COMPILED", tmp_path / "counter.vvp")
+    monkeypatch.setattr(chain, "COMPILED", tmp_path / "counter.vvp")
     with pytest.raises(MeasureError, match="make rtl"):
         logic_model.main()
