@@ -22,7 +22,11 @@ Pins
 pin                   direction  level               function
 ====================  =========  ==================  =============================================
 OUTP, OUTN            out        VCC +/- 0.6 V       LO output, 100 ohm differential
-VTUNE                 in         0 to 1.2 V          fine tuning, frequency rises with VTUNE
+VTUNE                 in         0 to 1.2 V          fine tuning, frequency rises with VTUNE at
+                                                     the four corners of the specification, but
+                                                     with typical devices at 125 C and the low
+                                                     supplies it stops rising near 1.2 V and can
+                                                     fall slightly there
 BAND0, BAND1          in         VDDL CMOS           band bank, code 0 is the highest band
 EN                    in         VDDL CMOS           low is power-down
 TEST                  in         VDDL CMOS           divider, converter and detector on
@@ -202,7 +206,10 @@ geometry, are in ``doc/core_straps.rst``:
   0.15 mV on the VCO tail and 0.08 mV on the cross tail, against 2 mV.
 
 The benches that hold the extracted core insert those estimates and scale the core's wire
-capacitance by ``cap_cpara`` (0.9 at ff_cold, 1.1 at the slow corners).
+capacitance by ``cap_cpara`` (0.9 at ff_cold, 1.1 at the slow corners). Each VCO line must land
+on the TopMetal1 tank plate with the capacitors, the landing that the straps' estimate assumes,
+because a line landed on the collector row, where TP and TN are labelled, puts the plate in
+series with the tank capacitors and lowers the top of the tuning range.
 
 What signoff did not check on the core:
 

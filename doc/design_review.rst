@@ -376,3 +376,9 @@ none does yet. "Pending" means the covering part is on the pending list in
        instead of the whole macro, which cut its CPU time to about a fifth with t90 within
        0.2 % at ss_hot.
      - Fault ``vco_leg_finger``; the CPU time of ``.ci/run`` in the README.
+   * - 42
+     - The documents named no landing for the VCO lines and said that the frequency always
+       rises with VTUNE, untrue with typical devices hot at the low supplies.
+     - minor
+     - The README and the datasheet state both.
+     - No check, documents only.

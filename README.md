@@ -42,7 +42,10 @@ estimates between the pairs' terminals and the nets they reach, and scale the co
 capacitance by the kit's `cap_cpara` at each corner, since signoff writes it at its nominal
 value (`measure/extracted.py`). Both stand-ins stay on the pending list as tool items. The
 tank lines stay lumped in `cells/lines.sp`, and `cells/erdilb.sp` joins every block with
-the pins below.
+the pins below. Each VCO line must land on the TopMetal1 tank plate with the capacitors,
+the landing that the straps' estimate assumes, because a line landed on the collector row,
+where TP and TN are labelled, puts the plate in series with the tank capacitors and lowers
+the top of the tuning range.
 
 signoff runs neither density nor antenna rules on the core. `make antenna` runs the kit's
 antenna deck on it once (the command is in the Makefile); it reported no violation on the
@@ -67,7 +70,7 @@ The picture is made by `make core-png` from the GDS that `make gds` writes into 
 | pin | direction | level | function |
 |---|---|---|---|
 | OUTP, OUTN | out | VCC +/- 0.6 V | LO output, 100 ohm differential |
-| VTUNE | in | 0 to 1.2 V | fine tuning, frequency rises with VTUNE |
+| VTUNE | in | 0 to 1.2 V | fine tuning, frequency rises with VTUNE at the four corners of the specification, but with typical devices at 125 C and the low supplies it stops rising near 1.2 V and can fall slightly there |
 | BAND0, BAND1 | in | VDDL CMOS | band bank, code 0 is the highest band |
 | EN | in | VDDL CMOS | low is power-down |
 | TEST | in | VDDL CMOS | divider, converter and detector on |
