@@ -243,6 +243,11 @@ CPU-minutes in which a 2-core machine would finish within CI's 120 minutes. The 
 whole-circuit run take most of it. Those benches merge the extracted core's parallel MOS
 fingers into devices with m, which halved their runs (see `doc/failures.rst`).
 
+The `.ci/run` of commit c980333, which changed documents only, took 2413 s and 243.1
+CPU-minutes on another 8-core host, over the 150. The chain alone at tt took 646 s
+on that host against 332 s before, so its cores ran about 1.9 times slower. The excess stands
+on the pending list.
+
 ## Running
 
 The project needs ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus
