@@ -197,7 +197,7 @@ lines lumped outside it. At 38.5 GHz its wiring is part of the tank, and signoff
 gives capacitance only. The straps' estimated inductance and resistance, from their drawn
 geometry, are in ``doc/core_straps.rst``:
 
-- VCO collector strap 4.03 pH a side (aim 3.5 pH).
+- VCO collector strap 4.13 pH a side (aim 3.5 pH).
 - Buffer collector 3.73 pH, cross-pair collector 1.97 pH a side.
 - Buffer input feed 10.08 pH and cross coupling 14.20 pH a side. Both paths are in series
   with coupling capacitors, and the benches enter them at the base, on the far side of the
@@ -218,6 +218,10 @@ What signoff did not check on the core:
   RF straps.
 - Antenna rules. ``make antenna`` runs the kit's antenna deck on the core outside signoff.
   On the core of commit f651bcc it reported no violation.
+- The wide-line space of Metal2 to Metal5 (Mn.f: 0.6 um beside a line wider than 10 um over a
+  run of more than 10 um). The kit's deck, which signoff runs, reported no item on a core whose
+  Metal5 plates stood 0.4 um apart over such a run. ``layout/core.py`` spaces the MIMs 1.8 um
+  apart where either plate is wider than 10 um, which leaves 0.6 um between their Metal5 plates.
 - Inductance and wire resistance, which its extraction leaves out, and the wire capacitance
   at the corners, which it writes at its nominal value. The project's estimates stand in for
   both, and both stay on the pending list as tool items.

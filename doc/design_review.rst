@@ -6,7 +6,7 @@ against the kit's model cards. A second reading of the plan added two cases, and
 reading of the first drawn core (rows 25 to 31) added seven more, each with a short run
 beside a CI build of that core, and a reading of the benches on the redrawn core (rows 32
 to 38) seven more. Rows 39 to 41 were met while the model, the flow and the planted faults
-were built. Each
+were built, and rows 42 and 43 were found on the finished macro. Each
 finding below is kept with the test or run that covers it now, or with the reason why
 none does yet. "Pending" means the covering part is on the pending list in
 ``signoff/pending``.
@@ -382,3 +382,10 @@ none does yet. "Pending" means the covering part is on the pending list in
      - minor
      - The README and the datasheet state both.
      - No check, documents only.
+   * - 43
+     - The tank cluster's Metal5 plates stood 0.4 um apart over runs longer than 10 um beside
+       plates wider than 10 um, against Mn.f's 0.6 um.
+     - serious
+     - ``layout/core.py`` spaces the MIMs 1.8 um apart where either plate is wider than
+       10 um.
+     - No check: the kit's deck, which signoff runs, did not report the case.

@@ -689,3 +689,14 @@ The planted slip that closes the gate after 255 periods failed 69 checks of the 
 bench, but the bench ended with ``$fatal`` on any failed check, so the run exited 1 and
 signoff read it as a bench that gave no value, not as a failed row. The bench now prints
 ``failures`` and ends normally, and only its watchdog stops it with an error.
+
+Metal5 plates too close beside wide plates
+------------------------------------------
+
+The tank cluster's MIMs stood 1.6 um apart, and each PCell's Metal5 plate reaches 0.6 um past
+its MIM, so the trim cap's plate and the varactor cap's, and the band1 and varactor caps'
+plates, were 0.4 um apart over runs of 11 and 10.1 um. Beside a line wider than 10 um over a
+run of more than 10 um, Mn.f wants 0.6 um. The kit's deck as signoff runs it did not report
+it. The generator now spaces two MIMs 1.8 um apart where either plate is wider than 10 um.
+That moves band1 and the varactor cap out by 0.2 and 0.4 um and lengthens the VCO collector
+strap's estimate from 4.03 to 4.13 pH a side.

@@ -182,6 +182,13 @@ def cap(side):
     return pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
 
 
+def mim_space(*sides):
+    """Space between two MIMs whose Metal5 plates face each other. Each plate reaches 0.6 um
+    past its MIM; 1.6 um leaves 0.4 um between plates, over Mn.e's 0.24 um, and beside a plate
+    wider than 10 um Mn.f wants 0.6 um, so 1.8 um."""
+    return 1.8 if max(sides) + 2 * 0.6 > 10.0 else 1.6
+
+
 def rppd(size):
     width, length = size
     return pcell("rppd", w=f"{width:g}u", l=f"{length:g}u")
@@ -414,13 +421,13 @@ band0_left = max(1.2, band_res_x[0] + 0.6 - SIZES["band0_cap"])
 band0_right = band0_left + SIZES["band0_cap"]
 # the PCell's TopMetal1 reaches past the MIM at some sizes, so TopMetal1 gaps are taken from it
 coupling_plate = bbox(cap(SIZES["vco_coupling"]), "tm1")
-band1_left = max(band0_right + 2.0, coupling_x + SIZES["vco_coupling"] + 1.6,
+band1_left = max(band0_right + 2.0, coupling_x + SIZES["vco_coupling"] + mim_space(SIZES["vco_coupling"], SIZES["band1_cap"]),
                  coupling_x + coupling_plate.right + 1.7 - bbox(cap(SIZES["band1_cap"]), "tm1").left)
 band_res_x[1] = max(band1_left + 0.5, band_res_x[0] + 1.6)
 varactor_x = 1.8
 varactor_half = bbox(varactor, "activ").width()
 varactor_right = varactor_x + 2 * varactor_half + TAP_GAP
-varactor_cap_x = band1_left + SIZES["band1_cap"] + 1.6
+varactor_cap_x = band1_left + SIZES["band1_cap"] + mim_space(SIZES["band1_cap"], SIZES["varactor_cap"])
 # The gate stack rises from the gate strap inside the varactor's span where it can, so that a
 # wide varactor does not push its cap out of the cluster.
 gate_stack_x = varactor_cap_x + 0.5
@@ -596,7 +603,7 @@ rect("m5", vco_trim.right, vco_trim.center().y - 1.0, HALF_WIDTH, vco_trim.cente
 band0_y = max(coupling.top + ROW_GAP, vco_trim.top + ROW_GAP, coupling_y + coupling_plate.top + 1.7 - min(0.0, bbox(cap(SIZES["band0_cap"]), "tm1").bottom))
 band0 = cap_at(SIZES["band0_cap"], band0_left, band0_y)
 # band1 and the varactor cap clear the coupling cap, so they sit lower, but above the collector strip
-band1_y = max(vco_trim.top + 1.6, strip_y + 3.0)
+band1_y = max(vco_trim.top + mim_space(SIZES["vco_trim"], SIZES["band1_cap"], SIZES["varactor_cap"]), strip_y + 3.0)
 band1 = cap_at(SIZES["band1_cap"], band1_left, band1_y)
 varactor_cap = cap_at(SIZES["varactor_cap"], varactor_cap_x, band1_y)
 trim_plate, band0_plate, band1_plate, varactor_plate = (plate_box(mim) for mim in (vco_trim, band0, band1, varactor_cap))
