@@ -217,9 +217,9 @@ What signoff did not check on the core:
   above, so the kit's density rules were not run. The no-fill markers cover the tank and the
   RF straps.
 - Antenna rules. ``make antenna`` runs the kit's antenna deck on the core outside signoff.
-  On the core of commit f651bcc it reported no violation.
-- The wide-line space of Metal2 to Metal5 (Mn.f: 0.6 um beside a line wider than 10 um over a
-  run of more than 10 um). The kit's deck, which signoff runs, reported no item on a core whose
+  On the core of commit 46b6e0a it reported no violation.
+- The wide-line space on Metal5 (M5.f: 0.6 um beside a line wider than 10 um over a run of
+  more than 10 um). The kit's deck, which signoff runs, reported no item on a core whose
   Metal5 plates stood 0.4 um apart over such a run. ``layout/core.py`` spaces the MIMs 1.8 um
   apart where either plate is wider than 10 um, which leaves 0.6 um between their Metal5 plates.
 - Inductance and wire resistance, which its extraction leaves out, and the wire capacitance

@@ -246,7 +246,8 @@ fingers into devices with m, which halved their runs (see `doc/failures.rst`).
 The `.ci/run` of commit c980333, which changed documents only, took 2413 s and 243.1
 CPU-minutes on another 8-core host, over the 150. The chain alone at tt took 646 s
 on that host against 332 s before, so its cores ran about 1.9 times slower. The excess stands
-on the pending list.
+on the pending list. The `.ci/run` of commit 46b6e0a took 1300 s and 123.8 CPU-minutes on an
+8-core host, under the 150, but the row stays open until a run on the slower host meets it.
 
 ## Running
 
